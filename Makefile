@@ -1,0 +1,64 @@
+PDK_ROOT ?= /opt/pdk
+# the design is drawn for this kit alone, whatever the shell exports
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEM ?= xschem
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+CELLS := fcs_gain fcs_fast follower_load fcs_convey bias trimdac integrator
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists sim test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+	@for netlist in $(NETLISTS); do \
+		test -s $$netlist || { echo "$$netlist: missing or empty" >&2; exit 1; }; \
+	done
+
+# every xschem run gets its own empty HOME and output folder to allow parallel runs
+# drop the sch_path comment, it holds an absolute path
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) build/xschem
+	@set -e; \
+	work=$$(mktemp -d $(CURDIR)/build/xschem/$*.XXXXXX); \
+	trap 'rm -rf $$work' EXIT; \
+	mkdir -p $$work/.xschem; \
+	if ! HOME=$$work $(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $$work -N $*.spice $< >$$work/log 2>&1; then \
+		cat $$work/log; echo "$<: xschem failed" >&2; exit 1; \
+	fi; \
+	if grep -q '^Error' $$work/log; then \
+		grep '^Error' $$work/log >&2; exit 1; \
+	fi; \
+	test -s $$work/$*.spice || { echo "$<: no netlist written" >&2; exit 1; }; \
+	sed '/^\*\* sch_path:/d' $$work/$*.spice >$$work/netlist; \
+	if grep -q 'IS MISSING' $$work/netlist; then \
+		grep 'IS MISSING' $$work/netlist >&2; exit 1; \
+	fi; \
+	if grep -qiE '^\.(include|lib|end)( |$$)' $$work/netlist; then \
+		echo "$<: model or .end lines in the netlist" >&2; exit 1; \
+	fi; \
+	grep -q '^\.subckt $* ' $$work/netlist || { echo "$<: no .subckt $*" >&2; exit 1; }; \
+	grep -q '^\.ends' $$work/netlist || { echo "$<: no .ends" >&2; exit 1; }; \
+	mv $$work/netlist $@
+	@echo "netlist $@"
+
+sim: netlists
+	signoff sim signoff/ccii.toml channel --corner tt
+
+# the sign-off configurations, every file in signoff/ but the included limits
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: netlists
+	python3 -m pytest -q tests
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

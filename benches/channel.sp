@@ -1,0 +1,38 @@
+channel: reset, then a 20 uA, 100 ns photocurrent pulse integrated on the 4 pF cap_cmim
+.include $ROOT/netlist/follower.spice
+.include $ROOT/netlist/ccii_core.spice
+.include $ROOT/netlist/ccii_channel.spice
+.include $ROOT/benches/core_fixture.inc
+.include $ROOT/benches/channel_fixture.inc
+
+* reset released at 200 ns with a 1 ns edge, pulse 50 ns later
+vrstdrive rstsrc 0 pwl(0 {vdd} 200n {vdd} 201n 0)
+rrst rstsrc rst 1k
+ipd pdret x pwl(0 0 250n 0 251n 20u 350n 20u 351n 0)
+
+* replica of the integrator's cap_cmim, charged by a known current over the same window.
+* the integrator's cap_cmim is 3.879 pF at the typical cap corner, drawn so that with the z parasitics
+* the integrating capacitance is 4 pF; the replica refers the swing back to that nominal at every corner
+vreplica replicatop replica 0
+xreplica replica 0 cap_cmim w=50.8u l=50.8u
+ireplica 0 replicatop pwl(0 0 250n 0 251n 20u 350n 20u 351n 0)
+rreplica replica 0 1g
+
+.control
+set num_threads=1
+* the 1 MOhm tail-filter lines defeat gmin and source stepping, so the operating point comes from a transient
+optran 1 1 1 50n 200u 0
+tran 0.2n 450n
+meas tran zbefore find v(z) at=245n
+meas tran zafter find v(z) at=401n
+meas tran rbefore find v(replica) at=245n
+meas tran rafter find v(replica) at=401n
+let charge = 20u * 100n
+let creplica = charge / (rafter - rbefore)
+let swing = zafter - zbefore
+let swing_4pf_v = swing * creplica / 3.87919p
+let creplica_pf = creplica * 1e12
+echo "replica cap_cmim $&creplica_pf pF, raw swing $&swing V"
+print swing_4pf_v
+.endc
+.end

@@ -1,0 +1,7 @@
+* the macro's pins: reset level, reset drive and the photodiode model at x
+vrst vrstsrc 0 1.25
+rvrst vrstsrc vrst 100
+vpd pdret 0 1.5
+rpd x pdret 1meg
+cpd x pdret 2p
+xchannel vdd vss iref y x z vrst rst trim5 trim4 trim3 trim2 trim1 trim0 ccii_channel

@@ -1,0 +1,14 @@
+* supplies, reference current, y bias and trim code 32 for the core benches
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd iref 10u
+riref vdd iref 10meg
+vy ysrc 0 1.5
+ry ysrc y 1k
+vtrimhigh trimhigh 0 {vdd}
+rtrim5 trimhigh trim5 1k
+rtrim4 trim4 0 1k
+rtrim3 trim3 0 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k

@@ -1,0 +1,24 @@
+zoffset: dark z current at z = 1.25 V, the conveyor tail imbalance that the integrator collects
+.include $ROOT/netlist/follower.spice
+.include $ROOT/netlist/ccii_core.spice
+.include $ROOT/benches/core_fixture.inc
+
+vpd pdret 0 1.5
+rpd x pdret 1meg
+cpd x pdret 2p
+
+* z held at the reset level by a low-impedance bench source
+vzsense z zref 0
+vzref zref 0 1.25
+
+xcore vdd vss iref y x z trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
+
+.control
+set num_threads=1
+* the 1 MOhm tail-filter lines defeat gmin and source stepping, so the operating point comes from a transient
+optran 1 1 1 50n 200u 0
+op
+let z_offset_ua = -i(vzsense) * 1e6
+print z_offset_ua
+.endc
+.end

@@ -1,0 +1,90 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {250 uA pmos tail} 880 -370 0 0 0.25 0.25 {}
+T {tails l=1u, on the 10 uA bias unit} 880 -340 0 0 0.25 0.25 {}
+T {wide, minimum l, gm_f about 3 mS} 880 -190 0 0 0.25 0.25 {}
+T {low overdrive} 880 -160 0 0 0.25 0.25 {}
+T {250 uA nmos tail} 880 230 0 0 0.25 0.25 {}
+T {wire load estimates} -460 300 0 0 0.25 0.25 {}
+N 340 -330 340 -270 {lab=tp}
+N 20 -270 20 -210 {lab=tp}
+N 620 -270 620 -210 {lab=tp}
+N 20 -270 340 -270 {lab=tp}
+N 340 -270 620 -270 {lab=tp}
+N 340 150 340 210 {lab=tn}
+N 20 90 20 150 {lab=tn}
+N 620 90 620 150 {lab=tn}
+N 20 150 340 150 {lab=tn}
+N 340 150 620 150 {lab=tn}
+N 20 -150 20 30 {lab=bp}
+N 620 -150 620 30 {lab=bn}
+N 280 -360 300 -360 {lab=vb2}
+N 340 -410 340 -390 {lab=vdd}
+N 340 -360 440 -360 {lab=vdd}
+N -40 -180 -20 -180 {lab=y}
+N 20 -180 120 -180 {lab=tp}
+N 660 -180 680 -180 {lab=x}
+N 520 -180 620 -180 {lab=tp}
+N -40 60 -20 60 {lab=y}
+N 20 60 120 60 {lab=vss}
+N 660 60 680 60 {lab=x}
+N 520 60 620 60 {lab=vss}
+N 280 240 300 240 {lab=vb1}
+N 340 270 340 290 {lab=vss}
+N 340 240 440 240 {lab=vss}
+N -440 190 -440 210 {lab=bp}
+N -440 270 -440 290 {lab=vss}
+N -320 190 -320 210 {lab=bn}
+N -320 270 -320 290 {lab=vss}
+N -200 190 -200 210 {lab=tn}
+N -200 270 -200 290 {lab=vss}
+N -80 190 -80 210 {lab=tp}
+N -80 270 -80 290 {lab=vss}
+C {iopin.sym} -480 -380 0 0 {name=p1 sim_pinnumber=1 lab=vdd}
+C {iopin.sym} -480 -340 0 0 {name=p2 sim_pinnumber=2 lab=vss}
+C {ipin.sym} -480 -300 0 0 {name=p3 sim_pinnumber=3 lab=y}
+C {ipin.sym} -480 -260 0 0 {name=p4 sim_pinnumber=4 lab=x}
+C {opin.sym} 800 -80 0 0 {name=p5 sim_pinnumber=5 lab=bp}
+C {opin.sym} 800 -40 0 0 {name=p6 sim_pinnumber=6 lab=bn}
+C {ipin.sym} -480 -220 0 0 {name=p7 sim_pinnumber=7 lab=vb1}
+C {ipin.sym} -480 -180 0 0 {name=p8 sim_pinnumber=8 lab=vb2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 -360 0 0 {name=mtp w=250u l=1u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -180 0 0 {name=mp1 w=100u l=0.45u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -180 0 1 {name=mp2 w=100u l=0.45u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=mn1 w=40u l=0.45u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 60 0 1 {name=mn2 w=40u l=0.45u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 240 0 0 {name=mtn w=100u l=1u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 -270 0 1 {name=l1 lab=tp}
+C {lab_pin.sym} 340 150 0 1 {name=l2 lab=tn}
+C {lab_pin.sym} 20 -60 0 1 {name=l3 lab=bp}
+C {lab_pin.sym} 620 -60 0 0 {name=l4 lab=bn}
+C {capa.sym} -440 240 0 0 {name=cw1 value=20f m=1}
+C {capa.sym} -320 240 0 0 {name=cw2 value=20f m=1}
+C {capa.sym} -200 240 0 0 {name=cw3 value=10f m=1}
+C {capa.sym} -80 240 0 0 {name=cw4 value=10f m=1}
+C {lab_pin.sym} 280 -360 0 0 {name=l5 lab=vb2}
+C {lab_pin.sym} 340 -410 0 1 {name=l6 lab=vdd}
+C {lab_pin.sym} 440 -360 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} -40 -180 0 0 {name=l8 lab=y}
+C {lab_pin.sym} 120 -180 0 1 {name=l9 lab=tp}
+C {lab_pin.sym} 680 -180 0 1 {name=l10 lab=x}
+C {lab_pin.sym} 520 -180 0 0 {name=l11 lab=tp}
+C {lab_pin.sym} -40 60 0 0 {name=l12 lab=y}
+C {lab_pin.sym} 120 60 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 680 60 0 1 {name=l14 lab=x}
+C {lab_pin.sym} 520 60 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 280 240 0 0 {name=l16 lab=vb1}
+C {lab_pin.sym} 340 290 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 440 240 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} -440 190 0 1 {name=l19 lab=bp}
+C {lab_pin.sym} -440 290 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} -320 190 0 1 {name=l21 lab=bn}
+C {lab_pin.sym} -320 290 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} -200 190 0 1 {name=l23 lab=tn}
+C {lab_pin.sym} -200 290 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} -80 190 0 1 {name=l25 lab=tp}
+C {lab_pin.sym} -80 290 0 1 {name=l26 lab=vss}

@@ -1,0 +1,91 @@
+Design notes
+============
+
+Loop poles
+----------
+
+The follower loop has its dominant pole at X. The slow path (fcs_gain into the cascoded sp/sn nodes,
+then the degenerated M_L pair into bp/bn) acts as an integrator above f_S and meets the fast path
+(fcs_fast into R_B) at f_Z. The figures below are from the schematic at tt, 3.3 V, 27 C. C_B was
+measured as the impedance of bp with the loop closed between 1 and 3 GHz (0.18 to 0.16 pF), of which
+the conveyor gates give 71 fF (operating point). The slow-path corner follows from r_x, which is flat
+at 7 to 8 Ohm below 30 kHz and rises above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node or figure
+     - value at tt
+     - source
+   * - X, 2 pF photodiode plus 0.35 pF of follower gates
+     - below 100 kHz open loop
+     - operating point (cgg of the X-side pair devices)
+   * - f_S, sp/sn
+     - about 0.3 MHz
+     - rx bench, r_x against frequency
+   * - bp/bn pole, R_B of 2.0 kOhm and C_B of 0.17 pF
+     - about 460 MHz
+     - impedance of bp, see above
+   * - crossover with 10 pF at X
+     - 45 to 49 MHz
+     - pm bench
+   * - crossover with the photodiode load
+     - 180 to 190 MHz
+     - pm bench
+   * - phase margin, 10 pF and photodiode load
+     - 62 deg and 47 deg
+     - pm bench
+
+At ss_cold the photodiode-load crossover moves up while the bp/bn pole does not, and the margin falls
+to 39 deg (see the pending list).
+
+Design failures
+---------------
+
+Operating point does not converge
+   ngspice's gmin and source stepping fail on the core. The 1 MOhm tail-filter resistors form a divider
+   with the stepped gmin, which unbalances the conveyor tails and sends the loop to a rail, and the
+   stepping never recovers. Every bench therefore finds its operating point with ``optran 1 1 1 50n 200u 0``
+   (Newton, then stepping, then a 200 us transient), which converged at all four corners. Shorter or
+   coarser transients (100n, 20n or 10u supply ramps) failed with "timestep too small" at some corners.
+   A dc sweep over the trim code fell back to the transient at nearly every step, so the trimdac bench
+   sets each code and solves its own operating point.
+
+vb1 floating in the first netlist
+   The bias block exported a vb1 pin that nothing drove, so every NMOS tail sat at 0.15 V. The IREF pin
+   is the NMOS reference diode, and it is now used as vb1 directly.
+
+r_x of 130 Ohm with uncascoded fcs_gain
+   With fcs_gain at minimum useful length and no cascodes, R_S was about 0.5 MOhm and f_S above
+   1 MHz, so the slow path added no gain at 1 MHz. fcs_gain now runs 10 uA per device at L = 2 um,
+   with NMOS and PMOS cascodes on vbc1 and vbc2, and the common-mode loads moved to L = 4 um.
+
+PMOS pairs in triode
+   vbc2 was derived from VSS through a resistor and left the conveyor and fcs_gain PMOS pairs with
+   0.04 V across them. vbc2 is now taken from vbcm through an rhigh drop of about 0.7 V, so it follows
+   the pair source potential. The ai bench prints V_ds - V_dsat for every pair device. The smallest
+   margin at tt is 0.06 V on the conveyor PMOS pair, still below the 0.1 V target, because a lower vbc2
+   would take the Z-side PMOS cascode out of saturation above Z = 1.75 V.
+
+Trim step not uniform
+   The first DAC used a 0.5 um wide unit and 8 um wide fingers elsewhere, so the LSB was nearly twice
+   its weight (steps of 0.50 and 1.32 mV around code 32). Every cell and the reference diode are now
+   built from identical 1 um by 8 um fingers, and the steps lie between 0.57 and 0.61 mV at every corner.
+
+Integrating capacitance
+   With a 4 pF cap_cmim the swing was 3 % short at tt, because the Z-side drains, the reset switch and
+   the wiring add about 0.12 pF. The cap_cmim is drawn at 50.8 um square (3.879 pF at the typical cap
+   corner), so that the integrating capacitance is 4 pF. The channel bench refers the swing to it by a
+   replica cap_cmim of the same size charged by a known current, which removes the cap corner.
+
+Z offset current at the corners
+   The integrator row misses at ss_hot (0.465 V), ss_cold (0.543 V) and ff_cold (0.537 V). The
+   replica that balances the conveyor tails leaves 1 to 3 uA of systematic Z current at these corners,
+   and a further random part from the small replica devices. A larger replica at the conveyor's own
+   current density, or a servo of the tail balance that excludes the photocurrent, is the next step.
+
+M_L near cut-off at the trim extremes
+   The trim current moves X - Y, and fcs_fast then drives bp/bn by gm_F times that offset, which M_L
+   must cancel. At code 0 and 63 the M_L currents are 55 and 4 uA of their 60 uA tail. Untrimmed
+   offsets of a few mV use only a small part of this range, but 50 uA of light on top of a large trim
+   would saturate the slow path.

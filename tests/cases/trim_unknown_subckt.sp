@@ -1,0 +1,12 @@
+divider with a missing cell
+v1 a 0 3.3
+r1 a x 1k
+x1 x 0 missing_cell
+vy y 0 1.6499
+.control
+set num_threads=1
+op
+let offset_mv = (v(x)-v(y))*1000
+print offset_mv
+.endc
+.end

@@ -1,0 +1,87 @@
+# ottrim_conveyor
+
+A trimmed, low-noise CCII- current-input front end for an industrial optical-encoder chip, as a hard
+macro in IHP SG13G2 with sg13_hv MOS at 3.0 to 3.6 V and -40 to 125 C. The photodiode current enters
+X, which a follower loop of two parallel floating current sources (FCS) holds at Y. A third FCS conveys
+the X current to Z (Iz = -Ix) into a 4 pF cap_cmim integrator with an NMOS reset. A 6-bit trim DAC
+cancels the Y-to-X offset, and a bias block feeds every block from one reference current.
+
+```
+            +--------------------------- follower ----------------------------+
+   Y ------>| fcs_gain --> sp/sn (cascoded, high Z) --> follower_load (M_L) --+ |
+   X --+--->|                  ^ trimdac                                    | |
+       |    | fcs_fast -------------------------------------------------> bp/bn (R_B to vbcm)
+       |    +-----------------------------------------------------------------+
+       |                                                                |
+       +<------ X side ---- fcs_convey <--------------------------------+
+                            Z side ----> Z ----> integrator (cap_cmim, reset to VRST)
+   IREF --> bias --> vb2 vbc1 vbc2 vbcm vbnz vbdac (IREF itself is vb1)
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/ccii.toml` at this revision, on the schematic
+netlists (no block is drawn yet, so nothing is extracted and nothing comes from the model). Corners
+are tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C).
+Where the rx and pm benches run at 0 and 50 uA of photocurrent, the worse value is given.
+
+| row | worst value | limit | where | status |
+|---|---|---|---|---|
+| offset_trimmed | -0.286 mV | within 0.5 mV | tt, 25 mismatch samples | met (schematic) |
+| offset_untrimmed_sigma | 1.20 mV | at most 4 mV | tt, 25 samples | met (schematic) |
+| current_gain | -0.9990 A/A | -1.01 to -0.99 | ss_hot | met (schematic) |
+| bandwidth | 247 MHz | at least 60 MHz | ss_hot | met (schematic) |
+| rx | 48.1 Ohm | at most 30 Ohm | ss_hot | missed (schematic) |
+| noise | 9.53 pA/rtHz | at most 10 | ss_hot | met (schematic) |
+| phase_margin (10 pF) | 60.3 deg | at least 50 | ff_cold | met (schematic) |
+| phase_margin_photodiode | 39.1 deg | at least 45 | ss_cold | missed (schematic) |
+| power | 2.03 mW | at most 2.4 mW | tt | met (schematic) |
+| channel_typical | 0.499 V | 0.485 to 0.515 V | tt | met (schematic) |
+| integrator | 0.465 V, 0.543 V | 0.485 to 0.515 V | ss_hot, ss_cold | missed (schematic) |
+| startup | 44.8 us | at most 50 us | ss_cold | met (schematic) |
+| trim_reach_low | -18.3 mV | at most -16 mV | tt, 27 C, 3.3 V | met (schematic) |
+| trim_reach_high | 17.7 mV | at least 15.5 mV | tt, 27 C, 3.3 V | met (schematic) |
+| trim_step_max | 0.613 mV | at most 0.75 mV | ff_cold, 27 C, 3.3 V | met (schematic) |
+| trim_step_min | 0.569 mV | at least 0.25 mV | tt, 27 C, 3.3 V | met (schematic) |
+| z_offset_sigma (own row) | 2.75 uA | at most 0.1 uA | tt, 25 samples | missed (schematic) |
+| model_bandwidth | not measured | within 15 % | | model not built |
+| noise_stretch | 9.53 pA/rtHz | at most 6 | ss_hot | missed, stretch (schematic) |
+| offset_drift | 1.30 mV | at most 1 mV | tt, 25 samples | missed, stretch (schematic) |
+
+The rows not met, and every part of the specification not built yet (layouts, model, planted faults),
+are listed in signoff/pending, which CI prints. The area is not reported yet because no block is drawn.
+
+## Use
+
+`make sim` runs the whole channel at the typical corner (reset, a 20 uA, 100 ns pulse, integration).
+`make test` runs what CI runs: it builds the leaf netlists from the xschem schematics, runs the unit
+tests with pytest, then `signoff run` on every configuration in signoff/.
+
+The project needs `signoff`, the sign-off command installed on the design machines, besides xschem,
+ngspice and the IHP SG13G2 kit under PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS
+is signed off.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | leaf blocks as xschem schematics |
+| netlist/ | hand-written SPICE levels: follower, ccii_core, ccii_channel |
+| benches/ | ngspice testbenches, one per figure group |
+| trim/ | production trim procedure (successive approximation over the code) |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review and design notes |
+| tests/ | unit tests of the trim procedure, with their cases |
+
+## Ports
+
+| pin | direction | range | function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V | one supply, sg13_hv devices throughout |
+| IREF | input | 10 uA sunk, about 0.83 V | bias reference current |
+| Y | input | 1.45 to 1.55 V | bias that X follows |
+| X | input | tracks Y | photocurrent input, 0 to 50 uA flowing in |
+| Z | output | 1.25 to 1.75 V in use | integrator node, Iz = -Ix |
+| VRST | input | 1.25 V | integrator reset level |
+| RST | input | 0 / VDD | reset, asserted high |
+| TRIM5 to TRIM0 | input | 0 / VDD, static | trim code, code 32 is no correction, a higher code moves X up |
