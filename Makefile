@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := fcs_gain fcs_fast follower_load fcs_convey bias trimdac integrator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists sim test clean
+.PHONY: all netlists schematics sim test clean
 
 all: netlists
 
@@ -46,6 +46,18 @@ build/netlist/%.spice: cells/%.sch
 	grep -q '^\.ends' $$work/netlist || { echo "$<: no .ends" >&2; exit 1; }; \
 	mv $$work/netlist $@
 	@echo "netlist $@"
+
+# cells/*.sch are written by tools/make_schematics.py, then saved once by xschem in its own form
+schematics:
+	@mkdir -p build/schematics
+	python3 tools/make_schematics.py build/schematics
+	@set -e; work=$$(mktemp -d $(CURDIR)/build/xschem.XXXXXX); mkdir -p $$work/.xschem; \
+	for cell in $(CELLS); do \
+		HOME=$$work $(XSCHEM) -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+			--command "xschem saveas $(CURDIR)/cells/$$cell.sch schematic; exit" \
+			build/schematics/$$cell.sch >$$work/log 2>&1; \
+		test -s cells/$$cell.sch; \
+	done; rm -rf $$work
 
 sim: netlists
 	signoff sim signoff/ccii.toml channel --corner tt

@@ -11,10 +11,10 @@ rrst rstsrc rst 1k
 ipd pdret x pwl(0 0 250n 0 251n 20u 350n 20u 351n 0)
 
 * replica of the integrator's cap_cmim, charged by a known current over the same window.
-* the integrator's cap_cmim is 3.879 pF at the typical cap corner, drawn so that with the z parasitics
+* the integrator's cap_cmim is 3.940 pF at the typical cap corner, drawn so that with the z parasitics
 * the integrating capacitance is 4 pF; the replica refers the swing back to that nominal at every corner
 vreplica replicatop replica 0
-xreplica replica 0 cap_cmim w=50.8u l=50.8u
+xreplica replica 0 cap_cmim w=51.2u l=51.2u
 ireplica 0 replicatop pwl(0 0 250n 0 251n 20u 350n 20u 351n 0)
 rreplica replica 0 1g
 
@@ -30,7 +30,7 @@ meas tran rafter find v(replica) at=401n
 let charge = 20u * 100n
 let creplica = charge / (rafter - rbefore)
 let swing = zafter - zbefore
-let swing_4pf_v = swing * creplica / 3.87919p
+let swing_4pf_v = swing * creplica / 3.94045p
 let creplica_pf = creplica * 1e12
 echo "replica cap_cmim $&creplica_pf pF, raw swing $&swing V"
 print swing_4pf_v
