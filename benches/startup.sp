@@ -38,6 +38,10 @@ else
     let k = k + 1
   end
   let settle_us = (time[last + 1] - 10u) * 1e6
+  if settle_us lt 0
+    echo "settled before the supply reached its final value"
+    let settle_us = 0
+  end
   print settle_us
 end
 .endc

@@ -7,8 +7,8 @@ Loop poles
 The follower loop has its dominant pole at X. The slow path (fcs_gain into the cascoded sp/sn nodes,
 then the degenerated M_L pair into bp/bn) acts as an integrator above f_S and meets the fast path
 (fcs_fast into R_B) at f_Z. The figures below are from the schematic at tt, 3.3 V, 27 C. C_B was
-measured as the impedance of bp with the loop closed between 1 and 3 GHz (0.18 to 0.16 pF), of which
-the conveyor gates give 71 fF (operating point). The slow-path corner follows from r_x, which is flat
+taken from the impedance of bp with the loop closed between 1 and 3 GHz (0.18 to 0.16 pF) in a design
+run that is not a committed bench, and the conveyor gates give 71 fF of it (operating point). The slow-path corner follows from r_x, which is flat
 at 7 to 8 Ohm below 30 kHz and rises above.
 
 .. list-table::
@@ -72,17 +72,33 @@ Trim step not uniform
    its weight (steps of 0.50 and 1.32 mV around code 32). Every cell and the reference diode are now
    built from identical 1 um by 8 um fingers, and the steps lie between 0.57 and 0.61 mV at every corner.
 
-Integrating capacitance
-   With a 4 pF cap_cmim the swing was 3 % short at tt, because the Z-side drains, the reset switch and
-   the wiring add about 0.12 pF. The cap_cmim is drawn at 50.8 um square (3.879 pF at the typical cap
-   corner), so that the integrating capacitance is 4 pF. The channel bench refers the swing to it by a
-   replica cap_cmim of the same size charged by a known current, which removes the cap corner.
-
 Z offset current at the corners
-   The integrator row misses at ss_hot (0.465 V), ss_cold (0.543 V) and ff_cold (0.537 V). The
-   replica that balances the conveyor tails leaves 1 to 3 uA of systematic Z current at these corners,
-   and a further random part from the small replica devices. A larger replica at the conveyor's own
-   current density, or a servo of the tail balance that excludes the photocurrent, is the next step.
+   With the first replica (1:16, 4 um NMOS tail fingers against 8 um in the conveyor, and uncascoded
+   pair drains) the integrator row missed at ss_hot (0.465 V), ss_cold (0.543 V) and ff_cold (0.537 V),
+   because 1 to 3 uA of systematic Z current was integrated over the 155 ns window. The replica now
+   runs at 1:8 with the same finger widths as the conveyor, its pair drains held by cascodes on vbc1
+   and vbc2 as in the conveyor, and a source follower shifting the cascode node down to the NMOS tail
+   gate. A 0.5 pF cap_cmim on that node sets the replica loop pole. An operating point of the core with
+   Z held at 1.25 V through 1 kOhm (a design run, not a committed bench) gave 0.07 to 0.36 uA at the
+   four corners after the change. The random part is still far above the 0.1 uA sigma aimed at
+   (z_offset_sigma on the pending list), because the replica tail sets the conveyor NMOS tail.
+
+Integrating capacitance, three attempts
+   A 4 pF cap_cmim gave 0.484 V at tt, 3 % low, because the Z-side drains, the reset switch and the
+   wiring add about 0.12 pF. A 50.8 um cap_cmim (3.879 pF) met tt but missed the three other corners
+   through the Z current above. After the replica change the Z current is small and of one sign, and
+   the cap_cmim is drawn at 51.2 um square (3.940 pF at the typical cap corner). The channel bench
+   refers the swing to that value by its replica cap_cmim, which removes the cap corner.
+
+r_x at ss_hot, three attempts
+   The first cut (fcs_gain uncascoded) gave 130 Ohm at tt. Cascoding fcs_gain brought tt to 25 Ohm and
+   ss_hot to 41 Ohm in the dark. Reducing the M_L degeneration from 15 um to 10 um of rppd gave 36 Ohm
+   dark and 48 Ohm at 50 uA at ss_hot, with the 10 pF margin still above 60 deg. A third attempt with
+   fcs_fast at 350 uA, R_B of 1.6 kOhm and 7 um of degeneration raised the photodiode-load margin at
+   ss_cold from 40 to 44 deg but made r_x worse at every corner (45 Ohm at ss_hot in the dark), so it
+   was not kept. These three were design runs on the dark core, not committed benches. The row stays
+   open with 48.1 Ohm. Every gm falls with the IREF-derived currents at ss_hot while rppd rises, so a
+   bias that holds gm over temperature is the next step.
 
 M_L near cut-off at the trim extremes
    The trim current moves X - Y, and fcs_fast then drives bp/bn by gm_F times that offset, which M_L

@@ -27,26 +27,26 @@ Where the rx and pm benches run at 0 and 50 uA of photocurrent, the worse value 
 
 | row | worst value | limit | where | status |
 |---|---|---|---|---|
-| offset_trimmed | -0.286 mV | within 0.5 mV | tt, 25 mismatch samples | met (schematic) |
-| offset_untrimmed_sigma | 1.20 mV | at most 4 mV | tt, 25 samples | met (schematic) |
-| current_gain | -0.9990 A/A | -1.01 to -0.99 | ss_hot | met (schematic) |
+| offset_trimmed | 0.254 mV | within 0.5 mV | tt, 25 mismatch samples | met (schematic) |
+| offset_untrimmed_sigma | 1.44 mV | at most 4 mV | tt, 25 samples | met (schematic) |
+| current_gain | -0.9989 A/A | -1.01 to -0.99 | ss_hot | met (schematic) |
 | bandwidth | 247 MHz | at least 60 MHz | ss_hot | met (schematic) |
-| rx | 48.1 Ohm | at most 30 Ohm | ss_hot | missed (schematic) |
-| noise | 9.53 pA/rtHz | at most 10 | ss_hot | met (schematic) |
+| rx | 49.7 Ohm | at most 30 Ohm | ss_hot, 50 uA | missed (schematic) |
+| noise | 9.49 pA/rtHz | at most 10 | ss_hot | met (schematic) |
 | phase_margin (10 pF) | 60.3 deg | at least 50 | ff_cold | met (schematic) |
-| phase_margin_photodiode | 39.1 deg | at least 45 | ss_cold | missed (schematic) |
-| power | 2.03 mW | at most 2.4 mW | tt | met (schematic) |
-| channel_typical | 0.499 V | 0.485 to 0.515 V | tt | met (schematic) |
-| integrator | 0.465 V, 0.543 V | 0.485 to 0.515 V | ss_hot, ss_cold | missed (schematic) |
-| startup | 44.8 us | at most 50 us | ss_cold | met (schematic) |
+| phase_margin_photodiode | 39.0 deg | at least 45 | ss_cold | missed (schematic) |
+| power | 2.08 mW | at most 2.4 mW | tt | met (schematic) |
+| channel_typical | 0.506 V | 0.485 to 0.515 V | tt | met (schematic) |
+| integrator | 0.512 V | 0.485 to 0.515 V | ss_hot (0.499 to 0.512 V over the corners) | met (schematic) |
+| startup | 37.3 us | at most 50 us | ss_cold | met (schematic) |
 | trim_reach_low | -18.3 mV | at most -16 mV | tt, 27 C, 3.3 V | met (schematic) |
 | trim_reach_high | 17.7 mV | at least 15.5 mV | tt, 27 C, 3.3 V | met (schematic) |
 | trim_step_max | 0.613 mV | at most 0.75 mV | ff_cold, 27 C, 3.3 V | met (schematic) |
 | trim_step_min | 0.569 mV | at least 0.25 mV | tt, 27 C, 3.3 V | met (schematic) |
-| z_offset_sigma (own row) | 2.75 uA | at most 0.1 uA | tt, 25 samples | missed (schematic) |
+| z_offset_sigma (own row) | 1.72 uA | at most 0.1 uA | tt, 25 samples | missed (schematic) |
 | model_bandwidth | not measured | within 15 % | | model not built |
-| noise_stretch | 9.53 pA/rtHz | at most 6 | ss_hot | missed, stretch (schematic) |
-| offset_drift | 1.30 mV | at most 1 mV | tt, 25 samples | missed, stretch (schematic) |
+| noise_stretch | 9.49 pA/rtHz | at most 6 | ss_hot | missed, stretch (schematic) |
+| offset_drift | 1.61 mV | at most 1 mV | tt, 25 samples | missed, stretch (schematic) |
 
 The rows not met, and every part of the specification not built yet (layouts, model, planted faults),
 are listed in signoff/pending, which CI prints. The area is not reported yet because no block is drawn.
@@ -65,7 +65,8 @@ is signed off.
 
 | folder | contents |
 |---|---|
-| cells/ | leaf blocks as xschem schematics |
+| cells/ | leaf blocks as xschem schematics, written by tools/make_schematics.py (`make schematics`) |
+| tools/ | the script that lays out the schematics, with the device sizes and their reasons |
 | netlist/ | hand-written SPICE levels: follower, ccii_core, ccii_channel |
 | benches/ | ngspice testbenches, one per figure group |
 | trim/ | production trim procedure (successive approximation over the code) |
