@@ -11,8 +11,8 @@ rrst rstsrc rst 1k
 ipd pdret x pwl(0 0 250n 0 251n 20u 350n 20u 351n 0)
 
 * replica of the integrator's cap_cmim, charged by a known current over the same window.
-* the integrator's cap_cmim is 3.940 pF at the typical cap corner, drawn so that with the z parasitics
-* the integrating capacitance is 4 pF; the replica refers the swing back to that nominal at every corner
+* the integrator's cap_cmim is 3.940 pF at the typical cap corner, sized to centre the swing against the
+* z parasitics and the residual z current; the replica refers the swing back to that nominal at every corner
 vreplica replicatop replica 0
 xreplica replica 0 cap_cmim w=51.2u l=51.2u
 ireplica 0 replicatop pwl(0 0 250n 0 251n 20u 350n 20u 351n 0)

@@ -1,6 +1,11 @@
 Design notes
 ============
 
+Every figure here is from the schematic, because no block is drawn and no model exists yet. Figures
+of the present design that name a bench come from ``signoff run signoff/ccii.toml`` at this revision.
+Figures of earlier versions, and those marked as design runs, come from ngspice decks run while
+designing, which are not committed.
+
 Loop poles
 ----------
 
@@ -30,7 +35,7 @@ at 7 to 8 Ohm below 30 kHz and rises above.
      - 45 to 49 MHz
      - pm bench
    * - crossover with the photodiode load
-     - 180 to 190 MHz
+     - 176 to 183 MHz
      - pm bench
    * - phase margin, 10 pF and photodiode load
      - 62 deg and 47 deg
@@ -64,8 +69,9 @@ PMOS pairs in triode
    vbc2 was derived from VSS through a resistor and left the conveyor and fcs_gain PMOS pairs with
    0.04 V across them. vbc2 is now taken from vbcm through an rhigh drop of about 0.7 V, so it follows
    the pair source potential. The ai bench prints V_ds - V_dsat for every pair device. The smallest
-   margin at tt is 0.06 V on the conveyor PMOS pair, still below the 0.1 V target, because a lower vbc2
-   would take the Z-side PMOS cascode out of saturation above Z = 1.75 V.
+   margin is 0.06 V at tt, 0.02 V at ss_hot and -0.01 V at ff_cold, on the conveyor PMOS pair, against
+   the 0.1 V that the review asks for at the cold corners (listed as pair_headroom on the pending list).
+   A lower vbc2 would take the Z-side PMOS cascode out of saturation above Z = 1.75 V.
 
 Trim step not uniform
    The first DAC used a 0.5 um wide unit and 8 um wide fingers elsewhere, so the LSB was nearly twice
