@@ -3,10 +3,12 @@ pm: follower-loop phase margin, loop broken at the x sense gates (Tian), 10 pF a
 .include $ROOT/benches/core_fixture.inc
 
 * the core's four blocks, with the x sense gates of the follower on their own node xs
-xbias vdd vss iref vb2 vbc1 vbc2 vbcm vbnz vbdac bias
-xfollower vdd vss y xs sp sn bp bn iref vb2 vbc1 vbc2 vbcm follower
-xconvey vdd vss bp bn x z vbnz vb2 vbc1 vbc2 fcs_convey
+xbias vdd vss iref vb2 vbc1 vbc2 vbfn vbfp vbt vbdac bias
+xfollower vdd vss y xs sp sn bp bn iref vb2 vbc1 vbc2 vbfn vbfp follower
+xrails vdd vss iref vb2 rn rp vbc1c vbc2c convey_bias
+xconvey vdd vss bp bn x z rn rp vbc1c vbc2c vbt fcs_convey
 xtrim vdd vss sp sn vbdac trim5 trim4 trim3 trim2 trim1 trim0 trimdac
+xclamp vdd vss z vbc2c zclamp
 
 * probe: series voltage and shunt current injection at the break
 vinject xs x dc 0 ac 1

@@ -9,7 +9,7 @@ cpd x pdret 2p
 
 * z held at the reset level by a low-impedance bench source
 vzsense z zref 0
-vzref zref 0 1.25
+vzref zref 0 1.25 ac 1
 
 xcore vdd vss iref y x z trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
 
@@ -20,5 +20,10 @@ optran 1 1 1 50n 200u 0
 op
 let z_offset_ua = -i(vzsense) * 1e6
 print z_offset_ua
+
+* capacitance of the core's z node, which the integrator's cap_cmim is sized against
+ac lin 1 1e6 1e6
+let z_node_pf = abs(imag(i(vzsense))) / (2 * pi * 1e6) * 1e12
+echo "z node capacitance $&z_node_pf pF"
 .endc
 .end
