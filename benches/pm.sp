@@ -24,10 +24,13 @@ vzref zref 0 1.25
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 * the 1 MOhm tail-filter lines defeat gmin and source stepping, so the operating point comes from a transient
 optran 1 1 1 50n 200u 0
 
 * 10 pF at x stands in for the photodiode in the stability row
+* measure/loop.py combines the two runs into the loop gain and its margin (post script)
 foreach load 10 2
   if $load = 10
     alter rpd = 1e12
@@ -44,30 +47,14 @@ foreach load 10 2
     alter vinject acmag = 1
     alter iinject acmag = 0
     ac dec 40 1e4 3e9
-    let vdrive = v(x)
-    let vsense = v(xs)
     set voltageplot = $curplot
     alter vinject acmag = 0
     alter iinject acmag = 1
     ac dec 40 1e4 3e9
-    let ireturn = -i(vinject)
-    let tv = -{$voltageplot}.vdrive / {$voltageplot}.vsense
-    let ti = -ireturn / (ireturn + 1)
-    let loop = (tv * ti - 1) / (tv + ti + 2)
-    let gain = abs(loop)
-    let phase = 180 / pi * cph(loop)
-    meas ac crossover when gain = 1 fall = 1
-    meas ac phase_at_crossover find phase when gain = 1 fall = 1
-    let margin = 180 + phase_at_crossover
-    let fu_mhz = crossover / 1e6
-    echo "load $load pF, photocurrent $light A: crossover $&fu_mhz MHz"
-    if $load = 10
-      let pm_deg = margin
-      print pm_deg
-    else
-      let pm_photodiode_deg = margin
-      print pm_photodiode_deg
-    end
+    let sweep = real({$voltageplot}.frequency)
+    let drive = {$voltageplot}.v(x)
+    let sense = {$voltageplot}.v(xs)
+    wrdata pm_{$load}pf_{$light}.txt sweep drive sense i(vinject)
     destroy all
   end
 end

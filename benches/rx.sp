@@ -25,9 +25,17 @@ foreach light 0 50u
   op
   ac dec 20 1e4 1e8
   let zx = abs(v(x))
+
+  * a failed meas keeps the old vector, so clear it first and check it after
+  unlet rx_ohm
   meas ac rx_ohm find zx at=1e6
-  echo "rx at $light A photocurrent"
-  print rx_ohm
+  if length(rx_ohm) > 0
+    echo "rx at $light A photocurrent"
+    print rx_ohm
+  else
+    echo "error: rx_ohm not measured at $light A photocurrent"
+  end
+
   let mlp = @n.xcore.xfollower.xload.xmlp.nsg13_hv_nmos[ids] * 1e6
   let mln = @n.xcore.xfollower.xload.xmln.nsg13_hv_nmos[ids] * 1e6
   echo "m_l currents $&mlp uA and $&mln uA"

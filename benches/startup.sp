@@ -21,28 +21,11 @@ ipd pdret x dc 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 20n 120u uic
-let xerror = abs(v(x) - v(y))
-let zerror = abs(v(z) - v(vrst))
-let outside = (xerror gt 1m) or (zerror gt 5m)
-let n = length(time) - 1
-if outside[n] gt 0
-  echo "not settled at the end of the run"
-else
-  let last = 0
-  let k = 0
-  while k <= n
-    if outside[k] gt 0
-      let last = k
-    end
-    let k = k + 1
-  end
-  let settle_us = (time[last + 1] - 10u) * 1e6
-  if settle_us lt 0
-    echo "settled before the supply reached its final value"
-    let settle_us = 0
-  end
-  print settle_us
-end
+
+* measure/settling.py finds the last time x or z is outside its window (post script)
+wrdata startup.txt v(vdd) v(x) v(y) v(z) v(vrst)
 .endc
 .end

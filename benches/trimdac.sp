@@ -57,13 +57,6 @@ while code < 64
   let code = code + 1
 end
 
-let low_mv = offset[0] - offset[32]
-let high_mv = offset[63] - offset[32]
-let steps = offset[1,63] - offset[0,62]
-let max_step_mv = vecmax(steps)
-let min_step_mv = vecmin(steps)
-print low_mv high_mv max_step_mv min_step_mv
-
 * slow-path load current and bp/bn common mode against the code
 foreach code 0 32 63
   let a = mlp[$code]
@@ -71,5 +64,16 @@ foreach code 0 32 63
   let c = bpbn[$code]
   echo "code $code: m_l currents $&a uA and $&b uA, bp/bn common mode $&c V"
 end
+
+* offsets for measure/staircase.py (post script)
+* wrdata silently writes nothing for a 64-point vector of an op plot, so the offsets are copied
+* to a plot of their own with the code as scale
+setplot new
+let trim_code = vector(64)
+setscale trim_code
+let offset_mv = offset
+set wr_singlescale
+set wr_vecnames
+wrdata trimdac.txt offset_mv
 .endc
 .end
