@@ -3,12 +3,12 @@ loop: follower loop transconductance, from the x sense gates to the conveyor's x
 .include $ROOT/benches/core_fixture.inc
 
 * the core's blocks, with the x sense gates of the follower on their own node xs
-xbias vdd vss iref vb2 vbc1 vbc2 vbfn vbfp vbt vbdac bias
+xbias vdd vss iref y vb2 vbc1 vbc2 vbfn vbfp vbfp vbt vbdac bias
 xfollower vdd vss y xs sp sn bp bn iref vb2 vbc1 vbc2 vbfn vbfp follower
-xrails vdd vss iref vb2 rn rp vbc1c vbc2c convey_bias
-xconvey vdd vss bp bn xc z rn rp vbc1c vbc2c vbt fcs_convey
+xrails vdd vss iref vb2 rn rn rp vbc1x vbc1c vbc2c vcl vcn vcp convey_bias
+xconvey vdd vss bp bn xc z rn rp vbc1x vbc1c vbc2c vcn vcp vbt fcs_convey
 xtrim vdd vss sp sn vbdac trim5 trim4 trim3 trim2 trim1 trim0 trimdac
-xclamp vdd vss z vbc2c zclamp
+xclamp vdd vss z vcl zclamp
 
 * series drive at the sense gates, dc loop closed; vconvey reads the x-side current
 vinject xs x dc 0 ac 1
@@ -36,12 +36,13 @@ foreach light 0 50u
   let g = i(vconvey) / v(xs)
   let gre = real(g)
   let gim = imag(g)
-  unlet ghf g1m gz ffast
+  * a failed meas keeps the old vector, so clear it first and check it after
+  unlet ghf g1m gim1m gz fhigh
   meas ac ghf find gre at=50e6
   meas ac g1m find gre at=1e6
   meas ac gim1m find gim at=1e6
   meas ac gz find gim at=5e6
-  if length(ghf) = 0 or length(g1m) = 0 or length(gz) = 0
+  if length(ghf) = 0 or length(g1m) = 0 or length(gim1m) = 0 or length(gz) = 0
     echo "error: loop transconductance not found at $light A"
   else
     let g_1mhz_ms = sqrt(g1m^2 + gim1m^2) * 1e3

@@ -3,12 +3,12 @@ pm: follower-loop phase margin, loop broken at the x sense gates (Tian), 10 pF a
 .include $ROOT/benches/core_fixture.inc
 
 * the core's four blocks, with the x sense gates of the follower on their own node xs
-xbias vdd vss iref vb2 vbc1 vbc2 vbfn vbfp vbt vbdac bias
+xbias vdd vss iref y vb2 vbc1 vbc2 vbfn vbfp vbfp vbt vbdac bias
 xfollower vdd vss y xs sp sn bp bn iref vb2 vbc1 vbc2 vbfn vbfp follower
-xrails vdd vss iref vb2 rn rp vbc1c vbc2c convey_bias
-xconvey vdd vss bp bn x z rn rp vbc1c vbc2c vbt fcs_convey
+xrails vdd vss iref vb2 rn rn rp vbc1x vbc1c vbc2c vcl vcn vcp convey_bias
+xconvey vdd vss bp bn x z rn rp vbc1x vbc1c vbc2c vcn vcp vbt fcs_convey
 xtrim vdd vss sp sn vbdac trim5 trim4 trim3 trim2 trim1 trim0 trimdac
-xclamp vdd vss z vbc2c zclamp
+xclamp vdd vss z vcl zclamp
 
 * probe: series voltage and shunt current injection at the break
 vinject xs x dc 0 ac 1
