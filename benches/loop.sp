@@ -14,6 +14,10 @@ xclamp vdd vss z vcl zclamp
 vinject xs x dc 0 ac 1
 vconvey xc x 0
 
+* ac shorts for sp and sn, altered to 1 F to take the slow path out of the second run
+csp sp 0 1e-18
+csn sn 0 1e-18
+
 vpd pdret 0 1.5
 ipd pdret x dc 0
 rpd x pdret 1meg
@@ -25,31 +29,42 @@ vzref zref 0 1.25
 
 .control
 set num_threads=1
-* the 1 MOhm tail-filter lines defeat gmin and source stepping, so the operating point comes from a transient
-optran 1 1 1 50n 200u 0
+* gmin and source stepping rarely settle the tail gate filters, so the operating point falls back to a transient
+optran 1 1 1 20n 100u 0
 
-* g is the transconductance into x, so g_hf is its real part above f_z and below the higher poles
+* g is the transconductance from the sense gates into x: the fast path alone with sp and sn held,
+* then both paths. f_z is where the slow path's part equals g_hf, f_high where the fast path is 3 dB down
 foreach light 0 50u
   alter ipd dc = $light
+  alter csp = 1e-18
+  alter csn = 1e-18
   op
   ac dec 40 1e5 2e9
-  let g = i(vconvey) / v(xs)
-  let gre = real(g)
-  let gim = imag(g)
+  let gall = -i(vconvey) / v(xs)
+  set allplot = $curplot
+  alter csp = 1
+  alter csn = 1
+  ac dec 40 1e5 2e9
+  let gfast = -i(vconvey) / v(xs)
+  let slow = abs({$allplot}.gall - gfast)
+  let fast = abs(gfast)
+  let total = abs({$allplot}.gall)
+
   * a failed meas keeps the old vector, so clear it first and check it after
-  unlet ghf g1m gim1m gz fhigh
-  meas ac ghf find gre at=50e6
-  meas ac g1m find gre at=1e6
-  meas ac gim1m find gim at=1e6
-  meas ac gz find gim at=5e6
-  if length(ghf) = 0 or length(g1m) = 0 or length(gim1m) = 0 or length(gz) = 0
-    echo "error: loop transconductance not found at $light A"
-  else
-    let g_1mhz_ms = sqrt(g1m^2 + gim1m^2) * 1e3
-    let f_z_mhz = 5 * abs(gz) / ghf
-    let fast = abs(g + j(1) * ghf * f_z_mhz * 1e6 / frequency)
+  unlet ghf g1m gslow5 fhigh
+  meas ac ghf find fast at=10e6
+  meas ac g1m find total at=1e6
+  meas ac gslow5 find slow at=5e6
+  if length(ghf) > 0 and length(g1m) > 0 and length(gslow5) > 0
     let level = ghf / sqrt(2)
-    meas ac fhigh when fast = level fall = last
+    meas ac fhigh when fast = level fall = 1
+  end
+  if length(fhigh) = 0
+    echo "error: loop figures not found at $light A"
+  else
+    let g_1mhz_ms = g1m * 1e3
+    let f_z_mhz = 5 * gslow5 / ghf
+    let f_high_mhz = fhigh / 1e6
     if $light = 0
       let g_hf_ms = ghf * 1e3
       print g_hf_ms
@@ -57,11 +72,7 @@ foreach light 0 50u
       let g_hf_light_ms = ghf * 1e3
       print g_hf_light_ms
     end
-    echo "photocurrent $light A: |g(1 MHz)| $&g_1mhz_ms mS, f_z $&f_z_mhz MHz"
-    if length(fhigh) > 0
-      let f_high_mhz = fhigh / 1e6
-      echo "photocurrent $light A: higher poles -3 dB at $&f_high_mhz MHz"
-    end
+    echo "photocurrent $light A: |g(1 MHz)| $&g_1mhz_ms mS, f_z $&f_z_mhz MHz, fast path -3 dB at $&f_high_mhz MHz"
   end
   destroy all
 end

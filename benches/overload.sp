@@ -20,8 +20,8 @@ rreplica replica 0 1g
 
 .control
 set num_threads=1
-* the 1 MOhm tail-filter lines defeat gmin and source stepping, so the operating point comes from a transient
-optran 1 1 1 50n 200u 0
+* gmin and source stepping rarely settle the tail gate filters, so the operating point falls back to a transient
+optran 1 1 1 20n 100u 0
 tran 2n 22.3u
 let xerror = v(x) - v(y)
 meas tran xy_overload_max max xerror from=1.5u to=21u

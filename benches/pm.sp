@@ -28,8 +28,8 @@ vzref zref 0 1.25
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* the 1 MOhm tail-filter lines defeat gmin and source stepping, so the operating point comes from a transient
-optran 1 1 1 50n 200u 0
+* gmin and source stepping rarely settle the tail gate filters, so the operating point falls back to a transient
+optran 1 1 1 20n 100u 0
 
 * 10 pF at x stands in for the photodiode in the stability row
 * measure/loop.py combines the two runs into the loop gain and its margin (post script)

@@ -3,5 +3,5 @@
 .subckt follower vdd vss y x sp sn bp bn vb1 vb2 vbc1 vbc2 vbfn vbfp
 xgain vdd vss y x sp sn vb1 vb2 vbc1 vbc2 fcs_gain
 xfast vdd vss y x bp bn vbfn vbfp fcs_fast
-xload vdd vss y sp sn bp bn vb1 vb2 vbc1 cm cm follower_load
+xload vdd vss y sp sn bp bn vb1 vb2 cm cm follower_load
 .ends follower

@@ -24,18 +24,18 @@ def fcs_gain():
               ('vb1', 'ipin'), ('vb2', 'ipin'), ('vbc1', 'ipin'), ('vbc2', 'ipin')], -480, 800, -740, -80)
     L, C, R = 0, P, 2 * P
     s.pmos('mtp', C, -720, 'tp', 'vb2', 'vdd', 'vdd', '28u', '1u', 4)
-    s.res('rppd', 'rsp1', L + 20, -540, 'tp', 'ps1', '1u', '57u')
-    s.res('rppd', 'rsp2', R - 20, -540, 'tp', 'ps2', '1u', '57u')
-    s.pmos('mp1', L, -360, 'dp1', 'y', 'ps1', 'tp', '40u', '1u', 4)
-    s.pmos('mp2', R, -360, 'dp2', 'x', 'ps2', 'tp', '40u', '1u', 4, flip=1)
-    s.pmos('mcp1', L, -180, 'sp', 'vbc2', 'dp1', 'vdd', '40u', '0.5u', 8)
-    s.pmos('mcp2', R, -180, 'sn', 'vbc2', 'dp2', 'vdd', '40u', '0.5u', 8, flip=1)
-    s.nmos('mcn1', L, 60, 'sp', 'vbc1', 'dn1', 'vss', '20u', '0.5u', 4)
-    s.nmos('mcn2', R, 60, 'sn', 'vbc1', 'dn2', 'vss', '20u', '0.5u', 4, flip=1)
-    s.nmos('mn1', L, 240, 'dn1', 'y', 'ns1', 'vss', '40u', '1u', 4)
-    s.nmos('mn2', R, 240, 'dn2', 'x', 'ns2', 'vss', '40u', '1u', 4, flip=1)
-    s.res('rppd', 'rsn1', L + 20, 420, 'ns1', 'tn', '1u', '57u')
-    s.res('rppd', 'rsn2', R - 20, 420, 'ns2', 'tn', '1u', '57u')
+    s.res('rppd', 'rsp1', L + 20, -540, 'tp', 'ps1', '1u', '38u')
+    s.res('rppd', 'rsp2', R - 20, -540, 'tp', 'ps2', '1u', '38u')
+    s.pmos('mp1', L, -360, 'dp1', 'y', 'ps1', 'tp', '20u', '0.5u', 2)
+    s.pmos('mp2', R, -360, 'dp2', 'x', 'ps2', 'tp', '20u', '0.5u', 2, flip=1)
+    s.pmos('mcp1', L, -180, 'sp', 'vbc2', 'dp1', 'vdd', '20u', '0.5u', 2)
+    s.pmos('mcp2', R, -180, 'sn', 'vbc2', 'dp2', 'vdd', '20u', '0.5u', 2, flip=1)
+    s.nmos('mcn1', L, 60, 'sp', 'vbc1', 'dn1', 'vss', '10u', '0.5u', 2)
+    s.nmos('mcn2', R, 60, 'sn', 'vbc1', 'dn2', 'vss', '10u', '0.5u', 2, flip=1)
+    s.nmos('mn1', L, 240, 'dn1', 'y', 'ns1', 'vss', '20u', '0.5u', 2)
+    s.nmos('mn2', R, 240, 'dn2', 'x', 'ns2', 'vss', '20u', '0.5u', 2, flip=1)
+    s.res('rppd', 'rsn1', L + 20, 420, 'ns1', 'tn', '1u', '38u')
+    s.res('rppd', 'rsn2', R - 20, 420, 'ns2', 'tn', '1u', '38u')
     s.nmos('mtn', C, 600, 'tn', 'vb1', 'vss', 'vss', '8u', '1u', 2)
     s.wirecap('cw1', -320, 600, 'tn', 'vss', '5f')
     s.wirecap('cw2', -200, 600, 'tp', 'vss', '5f')
@@ -44,10 +44,11 @@ def fcs_gain():
 
     n = 880
     s.note('28 uA, extra 2x4 uA for follower_load', n, -730)
-    s.note('15 kOhm rppd, gm r about 2', n, -550)
+    s.note('10 kOhm rppd, gm r about 1.4', n, -550)
     s.note('gm_g follows 1/r, and the dac step with it', n, -520)
-    s.note('l=1u, 10 and 14 uA, wide for gm/id', n, -370)
-    s.note('wide cascodes, low v_dsat widens the sp/sn window', n, -190)
+    s.note('l=0.5u: a longer pair adds a drain transcapacitance lag', n, -370)
+    s.note('of 20 deg at 50 MHz against its degenerated gm', n, -340)
+    s.note('small cascodes, their drains are most of c_s', n, -190)
     s.note('gates from replicas of the pair sources in bias', n, -160)
     s.note('20 uA nmos tail', n, 590)
     s.note('wire load estimates', -340, 660)
@@ -59,12 +60,12 @@ def fcs_fast():
     ports(s, [('vdd', 'iopin'), ('vss', 'iopin'), ('y', 'ipin'), ('x', 'ipin'), ('bp', 'opin'), ('bn', 'opin'),
               ('vbfn', 'ipin'), ('vbfp', 'ipin')], -480, 800, -380, -80)
     L, C, R = 0, P, 2 * P
-    s.pmos('mtp', C, -360, 'tp', 'vbfp', 'vdd', 'vdd', '90u', '1u', 9)
+    s.pmos('mtp', C, -360, 'tp', 'vbfp', 'vdd', 'vdd', '120u', '1u', 12)
     s.pmos('mp1', L, -180, 'bp', 'y', 'tp', 'tp', '72u', '0.45u', 18)
     s.pmos('mp2', R, -180, 'bn', 'x', 'tp', 'tp', '72u', '0.45u', 18, flip=1)
     s.nmos('mn1', L, 60, 'bp', 'y', 'tn', 'vss', '54u', '0.45u', 18)
     s.nmos('mn2', R, 60, 'bn', 'x', 'tn', 'vss', '54u', '0.45u', 18, flip=1)
-    s.nmos('mtn', C, 240, 'tn', 'vbfn', 'vss', 'vss', '36u', '1u', 9)
+    s.nmos('mtn', C, 240, 'tn', 'vbfn', 'vss', 'vss', '48u', '1u', 12)
     s.tee(-270, [('mtp', 'd'), ('mp1', 's'), ('mp2', 's')])
     s.tee(150, [('mtn', 'd'), ('mn1', 's'), ('mn2', 's')])
     s.stack('mp1', 'mn1')
@@ -73,7 +74,7 @@ def fcs_fast():
         s.wirecap(f'cw{i + 1}', -440 + 120 * i, 240, net, 'vss', value)
 
     n = 880
-    s.note('90 uA tails on the constant-gm lines', n, -370)
+    s.note('120 uA tails on the constant-gm lines', n, -370)
     s.note('nmos at the w/l per current of mg1 in bias', n, -190)
     s.note('so g_f follows 1/r', n, -160)
     s.note('wire load estimates', -460, 300)
@@ -83,7 +84,7 @@ def fcs_fast():
 def follower_load():
     s = Sheet('follower_load')
     ports(s, [('vdd', 'iopin'), ('vss', 'iopin'), ('y', 'ipin'), ('sp', 'ipin'), ('sn', 'ipin'), ('bp', 'opin'),
-              ('bn', 'opin'), ('vb1', 'ipin'), ('vb2', 'ipin'), ('vbc1', 'ipin'), ('cmo', 'opin'), ('cmi', 'ipin')],
+              ('bn', 'opin'), ('vb1', 'ipin'), ('vb2', 'ipin'), ('cmo', 'opin'), ('cmi', 'ipin')],
           -480, 1600, -560, 40)
     L, C, R = 0, P, 2 * P
 
@@ -104,20 +105,18 @@ def follower_load():
     s.pmos('mca', x, -540, 'vss', 'ap', 'ct', 'ct', '4u', '1u', 1)
     s.pmos('mcb', x + P, -540, 'vss', 'an', 'ct', 'ct', '4u', '1u', 1, flip=1)
     s.pmos('mcy', x + 2 * P, -540, 'cmo', 'ay', 'ct', 'ct', '8u', '1u', 2)
-    s.nmos('mcd', x + 2 * P, -300, 'cmo', 'cmo', 'vss', 'vss', '2u', '1u', 1)
+    s.nmos('mcd', x + 2 * P, -300, 'cmo', 'cmo', 'vss', 'vss', '2u', '2u', 1)
 
-    # cascoded common-mode loads
+    # common-mode loads, uncascoded: their r_o sets r_s and the slow-path pole f_s
     y = -120
-    s.nmos('mcap', L, y, 'sp', 'vbc1', 'dap', 'vss', '4u', '0.5u', 1)
-    s.nmos('map', L, y + 180, 'dap', 'cmi', 'vss', 'vss', '2u', '1u', 1)
-    s.nmos('mcan', R, y, 'sn', 'vbc1', 'dan', 'vss', '4u', '0.5u', 1, flip=1)
-    s.nmos('man', R, y + 180, 'dan', 'cmi', 'vss', 'vss', '2u', '1u', 1, flip=1)
+    s.nmos('map', L, y, 'sp', 'cmi', 'vss', 'vss', '2u', '2u', 1)
+    s.nmos('man', R, y, 'sn', 'cmi', 'vss', 'vss', '2u', '2u', 1, flip=1)
 
     # m_l pair
     s.nmos('mlp', L, 300, 'bn', 'sp', 'lp', 'vss', '20u', '0.5u', 4)
-    s.res('rppd', 'rdp', L + 20, 480, 'lp', 'lt', '1u', '17u')
+    s.res('rppd', 'rdp', L + 20, 480, 'lp', 'lt', '1u', '10.5u')
     s.nmos('mln', R, 300, 'bp', 'sn', 'ln', 'vss', '20u', '0.5u', 4, flip=1)
-    s.res('rppd', 'rdn', R - 20, 480, 'ln', 'lt', '1u', '17u')
+    s.res('rppd', 'rdn', R - 20, 480, 'ln', 'lt', '1u', '10.5u')
     s.nmos('mlt', C, 660, 'lt', 'vb1', 'vss', 'vss', '24u', '1u', 6)
 
     # standing current returned
@@ -131,8 +130,9 @@ def follower_load():
     s.note('followers shift sp/sn down one v_gs, msy shifts y alike', n, -550)
     s.note('sp/sn common mode held at y, the centre of the fcs_gain window', n, -520)
     s.note('4 uA into each load, the fcs_gain pmos tail excess', n, -130)
+    s.note('r_o of map/man puts f_s near 0.3 MHz, so the loop is not conditionally stable', n, -70)
     s.note('cmo and cmi are joined in follower, apart for the loop probe', n, -100)
-    s.note('m_l pair, 4.4 kOhm rppd, gm r about 2', n, 290)
+    s.note('m_l pair, 2.7 kOhm rppd, gm r about 1.2', n, 290)
     s.note('30 uA each, returns the m_l standing current', n, 470)
     s.note('60 uA tail, on at 50 uA photocurrent', n, 650)
     s.note('wire load estimates', -460, 840)
@@ -151,8 +151,8 @@ def fcs_convey():
     s.pmos('mtp', C, -720, 'tp', 'gp', 'stp', 'vdd', '960u', '1.8u', 48)
 
     # conveying pairs with cascodes, pmos body at vdd
-    s.pmos('mp1', L, -540, 'dpx', 'bp', 'tp', 'vdd', '45u', '0.45u', 9)
-    s.pmos('mp2', R, -540, 'dpz', 'bn', 'tp', 'vdd', '45u', '0.45u', 9, flip=1)
+    s.pmos('mp1', L, -540, 'dpx', 'bp', 'tp', 'vdd', '48u', '0.45u', 12)
+    s.pmos('mp2', R, -540, 'dpz', 'bn', 'tp', 'vdd', '48u', '0.45u', 12, flip=1)
     s.pmos('mcpx', L, -360, 'x', 'vbc2c', 'dpx', 'vdd', '90u', '0.45u', 18)
     s.pmos('mcpz', R, -360, 'z', 'vbc2c', 'dpz', 'vdd', '90u', '0.45u', 18, flip=1)
     s.nmos('mcnx', L, -120, 'x', 'vbc1x', 'dnx', 'vss', '12u', '0.45u', 3)
@@ -164,12 +164,12 @@ def fcs_convey():
     s.nmos('mtn', C, 240, 'tn', 'gn', 'stn', 'vss', '880u', '4u', 44)
     s.res('rppd', 'rtn', C + 20, 420, 'stn', 'vss', '20u', '90u')
 
-    # current inputs, 1:3 diodes between the rails
+    # current inputs, 1:4 diodes between the rails
     x = 4 * P
-    s.pmos('mdpp', x, -540, 'bp', 'bp', 'rp', 'vdd', '15u', '0.45u', 3)
-    s.nmos('mdnp', x, -300, 'bp', 'bp', 'rn', 'vss', '4u', '0.45u', 1)
-    s.pmos('mdpn', x + P, -540, 'bn', 'bn', 'rp', 'vdd', '15u', '0.45u', 3, flip=1)
-    s.nmos('mdnn', x + P, -300, 'bn', 'bn', 'rn', 'vss', '4u', '0.45u', 1, flip=1)
+    s.pmos('mdpp', x, -540, 'bp', 'bp', 'rp', 'vdd', '12u', '0.45u', 3)
+    s.nmos('mdnp', x, -300, 'bp', 'bp', 'rn', 'vss', '3u', '0.45u', 1)
+    s.pmos('mdpn', x + P, -540, 'bn', 'bn', 'rp', 'vdd', '12u', '0.45u', 3, flip=1)
+    s.nmos('mdnn', x + P, -300, 'bn', 'bn', 'rn', 'vss', '3u', '0.45u', 1, flip=1)
 
     # tail reference at half current, one current through both halves
     x = -3 * P
@@ -199,7 +199,7 @@ def fcs_convey():
     s.note('pmos body at vdd lifts tp for the z clamp', n, -520)
     s.note('wide cascodes keep z-side room to the clamp point', n, -370)
     s.note('x-side nmos cascode 0.16 V higher for 110 uA at full light', n, -340)
-    s.note('k = 3 diodes, g_hf = 3 g_f', n, -300)
+    s.note('k = 4 diodes, g_hf = 4 g_f', n, -300)
     s.note('reference at half the tail current, mmid sets it', -1200, -990)
     s.note('through both reference devices, so the tails match', -1200, -960)
     s.note('cascodes hold each reference at its tail drain voltage', -1200, -930)
@@ -225,9 +225,9 @@ def convey_bias():
     s.nmos('mf1', x, 0, 'fa', 'vrx', 'rns', 'vss', '10u', '1u', 2)
     s.nmos('mf2', 2 * P, 180, 'rn', 'fa', 'vss', 'vss', '20u', '0.5u', 4)
 
-    # rp current: 60 uA for the diodes, 10 uA each for vbc2c and vcp
+    # rp current: 40 uA for the diodes, 10 uA each for vbc2c and vcp
     x = 3 * P
-    s.pmos('mrp', x, -180, 'rp', 'vb2', 'vdd', 'vdd', '80u', '1u', 8)
+    s.pmos('mrp', x, -180, 'rp', 'vb2', 'vdd', 'vdd', '60u', '1u', 6)
 
     # nmos cascode gates, 0.4 V above rn, x side 0.16 V higher
     x = 4 * P
@@ -273,23 +273,23 @@ def bias():
     # reference
     s.nmos('mref', 0, 0, 'iref', 'iref', 'vss', 'vss', '4u', '1u', 1)
     s.pmos('mpref', P, -180, 'vb2', 'vb2', 'vdd', 'vdd', '10u', '1u', 1)
-    s.nmos('mnp', P, 0, 'vb2', 'iref', 'vss', 'vss', '4u', '1u', 1)
+    s.nmos('mnp', P, 0, 'vb2', 'iref', 'vss', 'vss', '3.5u', '1u', 1)
 
     # vbc1 from a replica of the fcs_gain nmos source, 0.3 V above it
     x = 2 * P
     s.pmos('mpc1', x, -360, 'vbc1', 'vb2', 'vdd', 'vdd', '5u', '1u', 1)
-    s.nmos('mc1', x, -180, 'vbc1', 'vbc1', 'c1', 'vss', '10u', '0.5u', 2)
+    s.nmos('mc1', x, -180, 'vbc1', 'vbc1', 'c1', 'vss', '5u', '0.5u', 1)
     s.res('rppd', 'rc1', x + 20, 0, 'c1', 'ny', '1u', '230u')
-    s.nmos('mny', x + P, -180, 'vdd', 'y', 'ny', 'vss', '20u', '1u', 2)
+    s.nmos('mny', x + P, -180, 'vdd', 'y', 'ny', 'vss', '10u', '0.5u', 1)
     s.nmos('msy', x + P // 2, 180, 'ny', 'iref', 'vss', 'vss', '4u', '1u', 1)
 
     # vbc2 from a replica of the fcs_gain pmos source, 0.3 V below it
     x = 4 * P
     s.pmos('mpc2', x, -540, 'py2', 'vb2', 'vdd', 'vdd', '14u', '1u', 1)
-    s.res('rppd', 'rpy', x + 20, -360, 'py2', 'py', '1u', '57u')
-    s.pmos('mpy', x, -180, 'vss', 'y', 'py', 'py2', '20u', '1u', 2)
+    s.res('rppd', 'rpy', x + 20, -360, 'py2', 'py', '1u', '38u')
+    s.pmos('mpy', x, -180, 'vss', 'y', 'py', 'py2', '10u', '0.5u', 1)
     s.res('rppd', 'rc2', x + 180, -180, 'py', 'c2', '1u', '162u')
-    s.pmos('mc2', x + P, 0, 'vbc2', 'vbc2', 'c2', 'vdd', '20u', '0.5u', 4)
+    s.pmos('mc2', x + P, 0, 'vbc2', 'vbc2', 'c2', 'vdd', '10u', '0.5u', 1)
     s.nmos('mnc2', x + P, 180, 'vbc2', 'iref', 'vss', 'vss', '2.8u', '1u', 1)
 
     # constant-gm cell
