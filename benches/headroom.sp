@@ -23,8 +23,9 @@ let overall = 10
 foreach level 1.2 1.75
   foreach light 0 50u
     alter vz dc = $level
+    * light is reached by a dc sweep from the dark point: a fresh operating point with light falls into the ss_cold limit cycle
+    dc ipd 0 $light 1u
     alter ipd dc = $light
-    op
     let worst = 10
     set tightest = none
     echo "z $level V, photocurrent $light A:"
@@ -243,8 +244,8 @@ print headroom_v
 
 * 50 uA with reset released: the clamp takes the z current, the z-side cascode must stay saturated
 alter rzdrive = 1e12
+dc ipd 0 50u 1u
 alter ipd dc = 50u
-op
 let h = @n.xcore.xconvey.xmcpz.nsg13_hv_pmos[vds] - @n.xcore.xconvey.xmcpz.nsg13_hv_pmos[vdss]
 let zclamped = v(z)
 echo "clamped z $&zclamped V"

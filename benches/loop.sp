@@ -34,11 +34,11 @@ optran 1 1 1 20n 100u 0
 
 * g is the transconductance from the sense gates into x: the fast path alone with sp and sn held,
 * then both paths. f_z is where the slow path's part equals g_hf, f_high where the fast path is 3 dB down
-foreach light 0 50u
-  alter ipd dc = $light
+foreach light 0
   alter csp = 1e-18
   alter csn = 1e-18
-  op
+  dc ipd 0 $light 1u
+  alter ipd dc = $light
   ac dec 40 1e5 2e9
   let gall = -i(vconvey) / v(xs)
   set allplot = $curplot
@@ -65,13 +65,8 @@ foreach light 0 50u
     let g_1mhz_ms = g1m * 1e3
     let f_z_mhz = 5 * gslow5 / ghf
     let f_high_mhz = fhigh / 1e6
-    if $light = 0
-      let g_hf_ms = ghf * 1e3
-      print g_hf_ms
-    else
-      let g_hf_light_ms = ghf * 1e3
-      print g_hf_light_ms
-    end
+    let g_hf_ms = ghf * 1e3
+    print g_hf_ms
     echo "photocurrent $light A: |g(1 MHz)| $&g_1mhz_ms mS, f_z $&f_z_mhz MHz, fast path -3 dB at $&f_high_mhz MHz"
   end
   destroy all

@@ -31,11 +31,11 @@ set wr_vecnames
 * gmin and source stepping rarely settle the tail gate filters, so the operating point falls back to a transient
 optran 1 1 1 20n 100u 0
 
-* 10 pF at x stands in for the photodiode in the stability row
+* 10 pF at x stands in for the photodiode capacitance in the stability row, the 1 MOhm shunt stays
+* as the only dc path at x besides the loop
 * measure/loop.py combines the two runs into the loop gain and its margin (post script)
 foreach load 10 2
   if $load = 10
-    alter rpd = 1e12
     alter cpd = 1e-18
     alter cstab = 10p
   else
@@ -44,8 +44,9 @@ foreach load 10 2
     alter cstab = 1e-18
   end
   foreach light 0 50u
+    * light is reached by a dc sweep from the dark point: a fresh operating point with light falls into the ss_cold limit cycle
+    dc ipd 0 $light 1u
     alter ipd dc = $light
-    op
     alter vinject acmag = 1
     alter iinject acmag = 0
     ac dec 40 1e4 3e9

@@ -21,8 +21,9 @@ set num_threads=1
 optran 1 1 1 20n 100u 0
 
 foreach light 0 50u
+  * light is reached by a dc sweep from the dark point: a fresh operating point with light falls into the ss_cold limit cycle
+  dc ipd 0 $light 1u
   alter ipd dc = $light
-  op
   ac dec 20 1e4 1e8
   let zx = abs(v(x))
 
