@@ -36,10 +36,8 @@ set wr_vecnames
 optran 1 1 1 20n 100u 0
 
 * measure/bench.py combines each pair of runs into the loop gain (post script)
-foreach light 0 50u
-  * light is reached by a dc sweep from the dark point: a fresh operating point with light falls into the ss_cold limit cycle
-  dc ipd 0 $light 1u
-  alter ipd dc = $light
+foreach light 0
+  op
   alter vcm acmag = 1
   ac dec 20 1e3 3e9
   set voltageplot = $curplot

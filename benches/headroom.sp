@@ -247,7 +247,7 @@ alter rzdrive = 1e12
 dc ipd 0 50u 1u
 alter ipd dc = 50u
 let h = @n.xcore.xconvey.xmcpz.nsg13_hv_pmos[vds] - @n.xcore.xconvey.xmcpz.nsg13_hv_pmos[vdss]
-let zclamped = v(z)
+let zclamped = v(z)[length(v(z)) - 1]
 echo "clamped z $&zclamped V"
 let cascode_clamped_v = h
 print cascode_clamped_v

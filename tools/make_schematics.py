@@ -315,7 +315,7 @@ def bias():
     # dac reference
     x = 10 * P
     s.pmos('mpd', x, -180, 'vbdac', 'vbdac', 'vdd', 'vdd', '32u', '8u', 32)
-    s.nmos('mnd', x, 0, 'vbdac', 'iref', 'vss', 'vss', '1u', '3.6u', 1)
+    s.nmos('mnd', x, 0, 'vbdac', 'iref', 'vss', 'vss', '1u', '2.85u', 1)
 
     y = 500
     s.note('10 uA iref diode', -20, y)
@@ -328,7 +328,7 @@ def bias():
     s.note('msu starts it from iref, off once cgn is up', 7 * P - 20, y + 120)
     s.note('vbfn for the fcs_fast nmos tail', 8 * P - 20, y + 150)
     s.note('1:8.5 replica of the conveyor reference stack', 9 * P - 20, y + 180)
-    s.note('vbdac reference for trimdac, 25 nA units', 10 * P - 20, y)
+    s.note('vbdac reference for trimdac, 31 nA units', 10 * P - 20, y)
     return s
 
 
