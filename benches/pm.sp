@@ -34,19 +34,19 @@ optran 1 1 1 20n 100u 0
 * 10 pF at x stands in for the photodiode capacitance in the stability row, the 1 MOhm shunt stays
 * as the only dc path at x besides the loop
 * measure/loop.py combines the two runs into the loop gain and its margin (post script)
-foreach load 10 2
-  if $load = 10
-    alter cpd = 1e-18
-    alter cstab = 10p
-  else
-    alter rpd = 1meg
-    alter cpd = 2p
-    alter cstab = 1e-18
-  end
-  foreach light 0 50u
-    * light is reached by a dc sweep from the dark point: a fresh operating point with light falls into the ss_cold limit cycle
-    dc ipd 0 $light 1u
-    alter ipd dc = $light
+* light is reached by one dc sweep from the dark point, and both loads are analysed at that point:
+* a fresh operating point with light falls into the ss_cold limit cycle
+foreach light 0 50u
+  dc ipd 0 $light 1u
+  alter ipd dc = $light
+  foreach load 10 2
+    if $load = 10
+      alter cpd = 1e-18
+      alter cstab = 10p
+    else
+      alter cpd = 2p
+      alter cstab = 1e-18
+    end
     alter vinject acmag = 1
     alter iinject acmag = 0
     ac dec 40 1e4 3e9

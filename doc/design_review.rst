@@ -71,13 +71,13 @@ signoff/pending.
      - steady 50 uA light with RST low drives Z to the rail, X leaves Y and the next integration
        starts with a disturbed tail line
      - medium
-     - none yet: a clamp at Z and a saturate-then-reset bench are still to be built
-     - listed as z_clamp on the pending list
+     - zclamp cell at Z with its gate 0.18 V under the z-side cascode gate (Revision 2)
+     - overload row at every corner; clamp_leakage and clamp_onset rows (clamp_leakage still open at ss_hot)
    * - R2-2
      - a common-mode loop through R_CM with a slow midpoint pole and little margin
      - medium
-     - R_CM removed; each sp/sn load is split in halves driven from the level-shifted sp and sn
-     - circuit fixed; a common-mode phase-margin figure is listed as cm_phase_margin on the pending list
+     - R_CM removed; in Revision 2 a common-mode amplifier holds the level-shifted sp/sn at the level-shifted Y
+     - cm_phase_margin row (cmloop bench, dark)
    * - R2-3
      - r_x and phase margin only checked in the dark, while 50 uA moves the slow path
      - medium
