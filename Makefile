@@ -6,7 +6,7 @@ export PDK_ROOT PDK
 XSCHEM ?= xschem
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS := fcs_gain fcs_fast follower_load fcs_convey convey_bias bias trimdac zclamp integrator
+CELLS := fcs_gain fcs_fast follower_load fcs_convey bias trimdac integrator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists schematics sim test clean

@@ -20,8 +20,8 @@ rreplica replica 0 1g
 
 .control
 set num_threads=1
-* gmin and source stepping rarely settle the tail gate filters, so the operating point falls back to a transient
-optran 1 1 1 20n 100u 0
+* the 1 MOhm tail-filter lines defeat gmin and source stepping, so the operating point comes from a transient
+optran 1 1 1 50n 200u 0
 tran 0.2n 450n
 meas tran zbefore find v(z) at=245n
 meas tran zafter find v(z) at=401n

@@ -3,12 +3,10 @@ pm: follower-loop phase margin, loop broken at the x sense gates (Tian), 10 pF a
 .include $ROOT/benches/core_fixture.inc
 
 * the core's four blocks, with the x sense gates of the follower on their own node xs
-xbias vdd vss iref y vb2 vbc1 vbc2 vbfn vbfp vbfp vbt vbdac bias
-xfollower vdd vss y xs sp sn bp bn iref vb2 vbc1 vbc2 vbfn vbfp follower
-xrails vdd vss iref vb2 rn rn rp vbc1x vbc1c vbc2c vcl vcn vcp convey_bias
-xconvey vdd vss bp bn x z rn rp vbc1x vbc1c vbc2c vcn vcp vbt fcs_convey
+xbias vdd vss iref vb2 vbc1 vbc2 vbcm vbnz vbdac bias
+xfollower vdd vss y xs sp sn bp bn iref vb2 vbc1 vbc2 vbcm follower
+xconvey vdd vss bp bn x z vbnz vb2 vbc1 vbc2 fcs_convey
 xtrim vdd vss sp sn vbdac trim5 trim4 trim3 trim2 trim1 trim0 trimdac
-xclamp vdd vss z vcl zclamp
 
 * probe: series voltage and shunt current injection at the break
 vinject xs x dc 0 ac 1
@@ -28,25 +26,24 @@ vzref zref 0 1.25
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* gmin and source stepping rarely settle the tail gate filters, so the operating point falls back to a transient
-optran 1 1 1 20n 100u 0
+* the 1 MOhm tail-filter lines defeat gmin and source stepping, so the operating point comes from a transient
+optran 1 1 1 50n 200u 0
 
-* 10 pF at x stands in for the photodiode capacitance in the stability row, the 1 MOhm shunt stays
-* as the only dc path at x besides the loop
+* 10 pF at x stands in for the photodiode in the stability row
 * measure/loop.py combines the two runs into the loop gain and its margin (post script)
-* light is reached by one dc sweep from the dark point, and both loads are analysed at that point:
-* a fresh operating point with light falls into the ss_cold limit cycle
-foreach light 0 50u
-  dc ipd 0 $light 1u
-  alter ipd dc = $light
-  foreach load 10 2
-    if $load = 10
-      alter cpd = 1e-18
-      alter cstab = 10p
-    else
-      alter cpd = 2p
-      alter cstab = 1e-18
-    end
+foreach load 10 2
+  if $load = 10
+    alter rpd = 1e12
+    alter cpd = 1e-18
+    alter cstab = 10p
+  else
+    alter rpd = 1meg
+    alter cpd = 2p
+    alter cstab = 1e-18
+  end
+  foreach light 0 50u
+    alter ipd dc = $light
+    op
     alter vinject acmag = 1
     alter iinject acmag = 0
     ac dec 40 1e4 3e9

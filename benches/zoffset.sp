@@ -9,21 +9,16 @@ cpd x pdret 2p
 
 * z held at the reset level by a low-impedance bench source
 vzsense z zref 0
-vzref zref 0 1.25 ac 1
+vzref zref 0 1.25
 
 xcore vdd vss iref y x z trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
 
 .control
 set num_threads=1
-* gmin and source stepping rarely settle the tail gate filters, so the operating point falls back to a transient
-optran 1 1 1 20n 100u 0
+* the 1 MOhm tail-filter lines defeat gmin and source stepping, so the operating point comes from a transient
+optran 1 1 1 50n 200u 0
 op
 let z_offset_ua = -i(vzsense) * 1e6
 print z_offset_ua
-
-* capacitance of the core's z node, which the integrator's cap_cmim is sized against
-ac lin 1 1e6 1e6
-let z_node_pf = abs(imag(i(vzsense))) / (2 * pi * 1e6) * 1e12
-echo "z node capacitance $&z_node_pf pF"
 .endc
 .end

@@ -1,7 +1,7 @@
 Bench measurements
 ==================
 
-The pm, startup, trimdac and cmloop benches leave their figures to the ``measure`` package. Each deck writes
+The pm, startup and trimdac benches leave their figures to the ``measure`` package. Each deck writes
 its raw vectors with ``wrdata`` (``wr_singlescale`` and ``wr_vecnames`` set) into its run folder,
 and signoff then runs ``python3 -m measure BENCH`` as the bench's post script. The script reads the
 files from ``$SIGNOFF_DIR`` and prints the figures as ``name = number``. The unit tests run the same
@@ -28,12 +28,6 @@ code on synthetic data whose answer is known (``tests/test_measure.py``, and
      - ``trimdac.txt``
      - ``offset_mv`` against ``trim_code``
      - low_mv, high_mv, max_step_mv, min_step_mv
-   * - cmloop
-     - ``cmloop_cm_0.txt``, ``cmloop_rn_0.txt``, ``cmloop_gm_0.txt``
-     - ``sweep``, ``drive`` and ``sense`` on either side of the probe on the sense line (cmo and cmi,
-       rn and rns, vbfp and vbfg), and the probe current ``i(vcm)``, ``i(vrn)`` or ``i(vgm)``
-     - cm_pm_deg (common-mode loop and rn follower), cgm_loop_gain (largest gain of the
-       constant-gm cell, a positive loop with no crossover)
 
 Phase margin
 ------------

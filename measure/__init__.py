@@ -1,4 +1,4 @@
-from .bench import largest_gain, loop_figures, main, settle_figures, staircase_figures
+from .bench import loop_figures, main, settle_figures, staircase_figures
 from .loop import phase_margin, tian_loop_gain, unwrapped_phase
 from .settling import outside_window, ramp_end, settling_time
 from .staircase import trim_steps

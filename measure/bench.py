@@ -20,29 +20,18 @@ X_WINDOW_V = 1e-3
 Z_WINDOW_V = 5e-3
 
 
-def loop_figures(path, probe="vinject"):
-    current = f"i({probe})"
-    columns = read_columns(path, ["frequency", "sweep", "drive", "sense", current])
+def loop_figures(path):
+    columns = read_columns(path, ["frequency", "sweep", "drive", "sense", "i(vinject)"])
     frequency = columns["frequency"]
     if any(isinstance(value, complex) for value in frequency + columns["sweep"]):
         raise MeasureError(f"{path}: frequency is complex")
     if any(abs(current - voltage) > 1e-6 * current for current, voltage in zip(frequency, columns["sweep"])):
         raise MeasureError(f"{path}: the two injection runs have different frequencies")
     try:
-        loop = tian_loop_gain(columns["drive"], columns["sense"], columns[current])
+        loop = tian_loop_gain(columns["drive"], columns["sense"], columns["i(vinject)"])
         return phase_margin(frequency, loop)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
-
-
-def largest_gain(path, probe):
-    current = f"i({probe})"
-    columns = read_columns(path, ["frequency", "sweep", "drive", "sense", current])
-    try:
-        loop = tian_loop_gain(columns["drive"], columns["sense"], columns[current])
-    except MeasureError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    return max(abs(value) for value in loop)
 
 
 def settle_figures(path):
@@ -93,24 +82,7 @@ def print_trimdac(folder):
         print(f"{name} = {value:.6g}")
 
 
-# cmloop: the two negative-feedback local loops give a margin; the constant-gm cell is a positive
-# loop whose gain stays below 1, so its largest gain is printed instead
-LOCAL_LOOPS = ("cm", "rn")
-POSITIVE_LOOPS = ("gm",)
-LIGHTS = ("0",)
-
-
-def print_cmloop(folder):
-    for light in LIGHTS:
-        for probe in LOCAL_LOOPS:
-            crossover, phase, margin = loop_figures(folder / f"cmloop_{probe}_{light}.txt", f"v{probe}")
-            print(f"{probe} loop, photocurrent {light}: crossover {crossover / 1e6:.6g} MHz")
-            print(f"cm_pm_deg = {margin:.6g}")
-        for probe in POSITIVE_LOOPS:
-            print(f"cgm_loop_gain = {largest_gain(folder / f'cmloop_{probe}_{light}.txt', f'v{probe}'):.6g}")
-
-
-BENCHES = {"pm": print_pm, "startup": print_startup, "trimdac": print_trimdac, "cmloop": print_cmloop}
+BENCHES = {"pm": print_pm, "startup": print_startup, "trimdac": print_trimdac}
 
 
 def main(argv=None, environ=None):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from measure import (MeasureError, largest_gain, loop_figures, main, outside_window, phase_margin, ramp_end,
+from measure import (MeasureError, loop_figures, main, outside_window, phase_margin, ramp_end,
                      read_columns, settle_figures, settling_time, staircase_figures,
                      tian_loop_gain, trim_steps)
 
@@ -303,60 +303,3 @@ def test_no_folder(capsys):
 
 def test_unknown_bench():
     assert main(["rx"], {"SIGNOFF_DIR": "."}) == 2
-
-
-# local loops of the cmloop bench
-
-def write_loop(path, probe, loops):
-    # with the whole injected current returned (i = 1) the tian formula reduces to -drive / sense
-    lines = [f"frequency sweep drive drive sense sense i({probe}) i({probe})"]
-    for index, loop in enumerate(loops):
-        frequency = 1e3 * 10 ** (index / 20)
-        drive = -loop
-        lines.append(f"{frequency:.10e} {frequency:.10e} {drive.real:.10e} {drive.imag:.10e} "
-                     f"1 0 1 0")
-    path.write_text("\n".join(lines) + "\n")
-
-
-def positive_loop(gain, pole_hz, count=100):
-    return [-gain / (1 + 1j * 1e3 * 10 ** (index / 20) / pole_hz) for index in range(count)]
-
-
-@pytest.mark.parametrize("gain", [0.47, 0.2])
-def test_largest_gain_of_a_positive_loop(tmp_path, gain):
-    write_loop(tmp_path / "loop.txt", "vgm", positive_loop(gain, 1e6))
-    assert largest_gain(tmp_path / "loop.txt", "vgm") == pytest.approx(gain, rel=1e-6)
-
-
-def test_largest_gain_finds_a_late_peak(tmp_path):
-    # a resonance near the end of the sweep must not be missed
-    loops = positive_loop(0.3, 1e6)
-    loops[-3] = -0.9 + 0.1j
-    write_loop(tmp_path / "loop.txt", "vgm", loops)
-    assert largest_gain(tmp_path / "loop.txt", "vgm") == pytest.approx(abs(-0.9 + 0.1j))
-
-
-def test_largest_gain_wrong_probe_fails(tmp_path):
-    write_loop(tmp_path / "loop.txt", "vcm", positive_loop(0.5, 1e6))
-    with pytest.raises(MeasureError, match=r"i\(vgm\)"):
-        largest_gain(tmp_path / "loop.txt", "vgm")
-
-
-def test_cmloop_missing_file_prints_no_figure(capsys, tmp_path):
-    code, out = run_main(capsys, "cmloop", tmp_path)
-    assert code == 1
-    assert out.splitlines()[-1].startswith("error: ")
-    assert "cm_pm_deg" not in out and "cgm_loop_gain" not in out
-
-
-def test_cmloop_margin_from_two_pole_data(capsys, tmp_path):
-    loop = two_pole(1000, 50e3, 100e6)
-    frequency = [1e3 * 10 ** (index / 20) for index in range(131)]
-    for probe in ("cm", "rn"):
-        write_loop(tmp_path / f"cmloop_{probe}_0.txt", f"v{probe}", [loop(value) for value in frequency])
-    write_loop(tmp_path / "cmloop_gm_0.txt", "vgm", positive_loop(0.47, 1e6))
-    code, out = run_main(capsys, "cmloop", tmp_path)
-    assert code == 0
-    margins = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith("cm_pm_deg")]
-    assert margins == pytest.approx([two_pole_margin(1000, 50e3, 100e6)[1]] * 2, abs=0.2)
-    assert "cgm_loop_gain = 0.47" in out

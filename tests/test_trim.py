@@ -201,12 +201,3 @@ def test_command_fails_on_missing_header(tmp_path, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "no such file" in captured.err
-
-
-def test_singular_first_attempt_recovered_by_stepping():
-    assert read_offset(CASES / "trim_singular_recovered.log", 27.0) == pytest.approx(2.813477)
-
-
-def test_singular_matrix_not_recovered_fails():
-    with pytest.raises(LogError, match="singular matrix"):
-        read_offset(CASES / "trim_singular_unrecovered.log", 27.0)

@@ -10,10 +10,6 @@ FAILURE = re.compile(
     r"|unable to|unknown|singular matrix|aborted|interrupted|fatal",
     re.IGNORECASE)
 
-# the first newton attempt may hit a singular matrix that gmin or source stepping then gets past
-RECOVERED = re.compile(r"^\s*Warning: singular matrix\b")
-STEPPING_DONE = re.compile(r"^\s*Note: (Dynamic gmin|True gmin|Source) stepping completed", re.IGNORECASE)
-
 # ngspice reads v() of a missing node as a constant (v(c) gives the speed of light), so a value
 # beyond any rail is taken as a garbled result
 OFFSET_LIMIT_MV = 1e4
@@ -34,8 +30,6 @@ def read_offset(path, temperature=None):
 
     lines = text.splitlines()
     for number, line in enumerate(lines, 1):
-        if RECOVERED.match(line) and any(STEPPING_DONE.match(later) for later in lines[number:]):
-            continue
         if FAILURE.search(line):
             raise LogError(f"{path}:{number}: ngspice reported a failure: {line.strip()}")
 

@@ -43,8 +43,8 @@ xcore vdd vss iref y x z trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
 
 .control
 set num_threads=1
-* gmin and source stepping rarely settle the tail gate filters, so the operating point falls back to a transient
-optran 1 1 1 20n 100u 0
+* the 1 MOhm tail-filter lines defeat gmin and source stepping, so the operating point comes from a transient
+optran 1 1 1 50n 200u 0
 op
 let offset_mv = (v(x)-v(y))*1000
 print offset_mv

@@ -1,30 +1,0 @@
-clamp: z clamp current against the z voltage, dark, with the core biased
-.include $ROOT/netlist/follower.spice
-.include $ROOT/netlist/ccii_core.spice
-.include $ROOT/benches/core_fixture.inc
-
-vpd pdret 0 1.5
-rpd x pdret 1meg
-cpd x pdret 2p
-
-* z forced through a low resistance, swept over the clamp's turn-on
-vz zdrive 0 1.25
-rzdrive zdrive z 10
-
-xcore vdd vss iref y x z trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
-
-.control
-set num_threads=1
-* gmin and source stepping rarely settle the tail gate filters, so the operating point falls back to a transient
-optran 1 1 1 20n 100u 0
-save v(z) @n.xcore.xclamp.xmcl.nsg13_hv_nmos[ids] @n.xcore.xclamp.xmcs.nsg13_hv_pmos[ids]
-dc vz 1.5 2.1 5m
-let iclamp = @n.xcore.xclamp.xmcl.nsg13_hv_nmos[ids] + @n.xcore.xclamp.xmcs.nsg13_hv_pmos[ids]
-let vzpin = v(z)
-meas dc leak find iclamp when vzpin = 1.75
-meas dc onset find vzpin when iclamp = 50u rise = 1
-let clamp_leak_na = abs(leak) * 1e9
-let clamp_onset_v = onset
-print clamp_leak_na clamp_onset_v
-.endc
-.end

@@ -7,15 +7,15 @@ the X current to Z (Iz = -Ix) into a 4 pF cap_cmim integrator with an NMOS reset
 cancels the Y-to-X offset, and a bias block feeds every block from one reference current.
 
 ```
-            +----------------------------- follower ------------------------------+
-   Y ------>| fcs_gain --> sp/sn (common mode held at Y) --> follower_load (M_L) --+ |
-   X --+--->|                  ^ trimdac                                         | |
-       |    | fcs_fast (constant-gm tails) -----------------------------------> bp/bn
-       |    +----------------------------------------------------------------------+
-       |                                      1:4 diode loads between rails rn and rp
-       +<------ X side ---- fcs_convey <-----------------------------------------+
-                            Z side ----> Z ----> zclamp, integrator (cap_cmim, reset to VRST)
-   IREF --> bias, convey_bias --> vb2 vbc1 vbc2 vbfn vbfp vbt vbdac, rn rp vbc1x vbc1c vbc2c vcn vcp vcl
+            +--------------------------- follower ----------------------------+
+   Y ------>| fcs_gain --> sp/sn (cascoded, high Z) --> follower_load (M_L) --+ |
+   X --+--->|                  ^ trimdac                                    | |
+       |    | fcs_fast -------------------------------------------------> bp/bn (R_B to vbcm)
+       |    +-----------------------------------------------------------------+
+       |                                                                |
+       +<------ X side ---- fcs_convey <--------------------------------+
+                            Z side ----> Z ----> integrator (cap_cmim, reset to VRST)
+   IREF --> bias --> vb2 vbc1 vbc2 vbcm vbnz vbdac (IREF itself is vb1)
 ```
 
 ## Results
@@ -23,45 +23,33 @@ cancels the Y-to-X offset, and a bias block feeds every block from one reference
 Every figure below comes from `signoff run signoff/ccii.toml` at this revision, on the schematic
 netlists (no block is drawn yet, so nothing is extracted and nothing comes from the model). Corners
 are tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C).
-Where a bench runs at 0 and 50 uA of photocurrent, the worse value is given. The trim figures come
-from `signoff sim signoff/ccii.toml trim` and `signoff sim signoff/ccii.toml trimdac` after the last
-change to the DAC unit.
+Where the rx and pm benches run at 0 and 50 uA of photocurrent, the worse value is given.
 
 | row | worst value | limit | where | status |
 |---|---|---|---|---|
-| offset_trimmed | 0.306 mV | within 0.5 mV | tt, 25 mismatch samples | met (schematic) |
-| offset_untrimmed_sigma | 2.33 mV | at most 4 mV | tt, 25 samples | met (schematic) |
-| current_gain | -1.00014 A/A | -1.01 to -0.99 | ss_hot | met (schematic) |
-| bandwidth | 252 MHz | at least 60 MHz | ss_hot | met (schematic) |
-| rx | 27.1 Ohm | at most 30 Ohm | ss_hot, 50 uA | met (schematic) |
-| noise | 7.75 pA/rtHz | at most 10 | ss_hot | met (schematic) |
-| phase_margin (10 pF) | 54.3 deg | at least 50 | ss_hot | met (schematic) |
-| phase_margin_photodiode | 38.9 deg | at least 45 | ss_hot | missed (schematic) |
-| power | 2.29 mW | at most 2.4 mW | tt | met (schematic) |
-| channel_typical | 0.494 V | 0.485 to 0.515 V | tt | met (schematic) |
-| integrator | 0.492 V | 0.485 to 0.515 V | ss_hot (0.492 to 0.495 V over the corners) | met (schematic) |
-| startup | 25.9 us | at most 50 us | ss_cold | met (schematic) |
-| trim_reach_low | -18.2 mV | at most -16 mV | ff_cold, 27 C, 3.3 V | met (schematic) |
-| trim_reach_high | 17.6 mV | at least 15.5 mV | ff_cold, 27 C, 3.3 V | met (schematic) |
-| trim_step_max | 0.661 mV | at most 0.75 mV | ss, 27 C, 3.3 V | met (schematic) |
-| trim_step_min | 0.567 mV | at least 0.25 mV | ff, 27 C, 3.3 V | met (schematic) |
+| offset_trimmed | 0.254 mV | within 0.5 mV | tt, 25 mismatch samples | met (schematic) |
+| offset_untrimmed_sigma | 1.44 mV | at most 4 mV | tt, 25 samples | met (schematic) |
+| current_gain | -0.9989 A/A | -1.01 to -0.99 | ss_hot | met (schematic) |
+| bandwidth | 247 MHz | at least 60 MHz | ss_hot | met (schematic) |
+| rx | 49.7 Ohm | at most 30 Ohm | ss_hot, 50 uA | missed (schematic) |
+| noise | 9.49 pA/rtHz | at most 10 | ss_hot | met (schematic) |
+| phase_margin (10 pF) | 60.3 deg | at least 50 | ff_cold | met (schematic) |
+| phase_margin_photodiode | 39.0 deg | at least 45 | ss_cold | missed (schematic) |
+| power | 2.08 mW | at most 2.4 mW | tt | met (schematic) |
+| channel_typical | 0.506 V | 0.485 to 0.515 V | tt | met (schematic) |
+| integrator | 0.512 V | 0.485 to 0.515 V | ss_hot (0.499 to 0.512 V over the corners) | met (schematic) |
+| startup | 37.3 us | at most 50 us | ss_cold | met (schematic) |
+| trim_reach_low | -18.3 mV | at most -16 mV | tt, 27 C, 3.3 V | met (schematic) |
+| trim_reach_high | 17.7 mV | at least 15.5 mV | tt, 27 C, 3.3 V | met (schematic) |
+| trim_step_max | 0.613 mV | at most 0.75 mV | ff_cold, 27 C, 3.3 V | met (schematic) |
+| trim_step_min | 0.569 mV | at least 0.25 mV | tt, 27 C, 3.3 V | met (schematic) |
+| z_offset_sigma (own row) | 1.72 uA | at most 0.1 uA | tt, 25 samples | missed (schematic) |
 | model_bandwidth | not measured | within 15 % | | model not built |
-| z_offset_nominal (own row) | -0.039 uA | within 0.05 uA | ss_hot | met (schematic) |
-| z_offset_sigma (own row) | 0.224 uA | at most 0.1 uA | tt, 25 samples | missed (schematic) |
-| g_hf_sigma (own row) | 5.2 % | at most 3 % | tt, 25 samples | missed (schematic) |
-| overload (own row) | 0.490 V | 0.485 to 0.515 V | ss_hot | met (schematic) |
-| headroom (own row) | 0.042 V | at least 0.1 V | ss_hot, conveyor nmos tail | missed (schematic) |
-| headroom_clamped (own row) | 0.128 V | at least 0 V | ff_cold | met (schematic) |
-| clamp_leakage (own row) | 2.07 mA | at most 10 nA | ss_hot, z at 1.75 V | missed (schematic) |
-| clamp_onset (own row) | 1.84 V | at most 2.0 V | ss_cold | met (schematic) |
-| cm_phase_margin (own row) | 45.5 deg | at least 45 deg | rn follower, dark | met (schematic) |
-| cgm_loop_gain (own row) | 0.485 | at most 0.8 | dark | met (schematic) |
-| noise_stretch | 7.75 pA/rtHz | at most 6 | ss_hot | missed, stretch (schematic) |
-| offset_drift | 1.42 mV | at most 1 mV | tt, 25 samples | missed, stretch (schematic) |
+| noise_stretch | 9.49 pA/rtHz | at most 6 | ss_hot | missed, stretch (schematic) |
+| offset_drift | 1.61 mV | at most 1 mV | tt, 25 samples | missed, stretch (schematic) |
 
-The rows not met, and every part of the specification not built yet (layouts, model, one planted
-fault), are listed in signoff/pending, which CI prints. The area is not reported yet because no
-block is drawn.
+The rows not met, and every part of the specification not built yet (layouts, model, planted faults),
+are listed in signoff/pending, which CI prints. The area is not reported yet because no block is drawn.
 
 ## Use
 
@@ -84,8 +72,7 @@ is signed off.
 | trim/ | production trim procedure (successive approximation over the code) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design notes |
-| tests/ | unit tests of the trim procedure and of the bench measurements, their cases, and the planted faults |
-| measure/ | measurements of the pm, startup, trimdac and cmloop benches, run by signoff after each deck |
+| tests/ | unit tests of the trim procedure, with their cases |
 
 ## Ports
 
