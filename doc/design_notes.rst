@@ -111,3 +111,57 @@ M_L near cut-off at the trim extremes
    must cancel. At code 0 and 63 the M_L currents are 55 and 4 uA of their 60 uA tail. Untrimmed
    offsets of a few mV use only a small part of this range, but 50 uA of light on top of a large trim
    would saturate the slow path.
+
+Revision 2, not on this tip
+---------------------------
+
+Revision 2 (a constant-gm fast path into 1:4 diode loads between rails rn and rp, degenerated
+fcs_gain and M_L, a common-mode amplifier holding sp/sn at Y, degenerated conveyor tails set by one
+reference stack, and a Z clamp) was designed, reviewed before simulation and tuned in the history of
+this repository, up to the commit "Take both loads at one dc-swept light point in the pm bench". It
+is not the circuit of this tip. Its figures below are from the schematic, from
+``signoff run signoff/ccii.toml`` and ``signoff sim`` at that commit and its parent, or from design
+runs where marked.
+
+Limit cycle at ss_cold
+   A transient from all nodes at zero at ss_cold ends in a 30.6 MHz oscillation with X from 1.06 to
+   1.90 V and the conveyor at its full tail current (design run), although the small-signal 10 pF
+   margin there is 55 deg. Once the conveyor saturates, the slow path slews on C_S and lags enough to
+   sustain it. Degenerating fcs_fast, a 40 uA M_L tail, stronger level shifters and an anti-parallel
+   PMOS clamp across sp/sn did not remove it (design runs). The startup and overload benches settle
+   at every corner, but an operating point with light cannot be found at ss_cold, and the benches
+   stall, so Revision 2 is kept off the tip. An anti-windup limit on the sp/sn swing is the next step.
+
+Conditional stability with a high R_S
+   Cascoded common-mode loads gave R_S of 31 MOhm and f_S of 50 kHz, and no operating point settled
+   at ss_cold. Uncascoded 2u/2u loads give 6.2 MOhm and f_S near 0.26 MHz.
+
+Slow-path lag from the fcs_gain pair
+   40u/1u pairs degenerated to gm R near 2 lagged an ideal integrator by 18 deg at 45 MHz, because
+   their drain transcapacitance is comparable to the degenerated gm. 20u/0.5u pairs brought it to
+   12 deg.
+
+G_HF a third low and misread
+   1:3 diodes and 60 uA fcs_fast tails gave about 1.5 mS, because each pair drain carries gm v/2.
+   1:4 diodes and 120 uA tails give 2.4 to 3.0 mS. Reading G_HF as the real part of the loop
+   transconductance at 50 MHz gave 1.7 mS where the crossover implied 2.5 mS, so the loop bench
+   reads the fast path alone with sp and sn held by 1 F.
+
+Operating point at ff_cold and supply current
+   ``optran 1 1 1 50n 200u 0`` failed on the second operating point at ff_cold, and
+   ``optran 1 1 1 20n 100u 0`` converged. vb2 came out 14 % high from channel-length modulation in
+   mnp, which is now 3.5u wide.
+
+Photodiode-load margin, three attempts
+   C_B was 235 fF per node, 82 fF of it the conveyor PMOS gates, and G_HF f_B is about
+   g_F gm_C / (2 pi C_B) whatever the diode ratio. 1:3 diodes gave 59.7 deg with r_x of 50 to 60 Ohm,
+   1:4 diodes with a stronger slow path gave 44 deg with a 44 deg 10 pF margin, and smaller fcs_fast,
+   M_L and return sources cut C_B by 13 % and G_HF by 28 %. The kept sizing gave 38.9 to 43.3 deg
+   over the corners with the 10 pF margin at 54.3 deg or more and r_x at 27.1 Ohm or less.
+
+r_x at ss_cold in the dark
+   The first landing's ss_cold r_x was worse dark (32.7 Ohm) than at 50 uA (22.4 Ohm) because the
+   sp/sn common mode sat at 1.9 V and put the fcs_gain PMOS cascodes in triode in the dark (V_sd
+   0.07 V against V_dsat 0.23 V, a design run on this tip's circuit). Revision 2 holds the common
+   mode at Y and gave 18.9 Ohm dark and 20.5 Ohm at 50 uA at ss_cold.
+
