@@ -32,11 +32,12 @@ vzref zref 0 1.25
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* gmin and source stepping rarely settle the tail gate filters, so the operating point falls back to a transient
-optran 1 1 1 20n 100u 0
+* if gmin and source stepping fail, the operating point comes from a transient with the supplies ramped over 10 us
+optran 1 1 1 20n 100u 10u
 
 * measure/bench.py combines each pair of runs into the loop gain (post script)
-foreach light 0
+foreach light 0 50u
+  alter ipd dc = $light
   op
   alter vcm acmag = 1
   ac dec 20 1e3 3e9

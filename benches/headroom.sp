@@ -16,14 +16,14 @@ xcore vdd vss iref y x z trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
 
 .control
 set num_threads=1
-* gmin and source stepping rarely settle the tail gate filters, so the operating point falls back to a transient
-optran 1 1 1 20n 100u 0
+* if gmin and source stepping fail, the operating point comes from a transient with the supplies ramped over 10 us
+optran 1 1 1 20n 100u 10u
 
 let overall = 10
 foreach level 1.2 1.75
   foreach light 0 50u
     alter vz dc = $level
-    * light is reached by a dc sweep from the dark point: a fresh operating point with light falls into the ss_cold limit cycle
+    * the device figures below are those of the sweep's last point, at this photocurrent
     dc ipd 0 $light 1u
     alter ipd dc = $light
     let worst = 10

@@ -29,15 +29,14 @@ vzref zref 0 1.25
 
 .control
 set num_threads=1
-* gmin and source stepping rarely settle the tail gate filters, so the operating point falls back to a transient
-optran 1 1 1 20n 100u 0
+* if gmin and source stepping fail, the operating point comes from a transient with the supplies ramped over 10 us
+optran 1 1 1 20n 100u 10u
 
 * g is the transconductance from the sense gates into x: the fast path alone with sp and sn held,
 * then both paths. f_z is where the slow path's part equals g_hf, f_high where the fast path is 3 dB down
-foreach light 0
+foreach light 0 50u
   alter csp = 1e-18
   alter csn = 1e-18
-  dc ipd 0 $light 1u
   alter ipd dc = $light
   ac dec 40 1e5 2e9
   let gall = -i(vconvey) / v(xs)
@@ -66,7 +65,12 @@ foreach light 0
     let f_z_mhz = 5 * gslow5 / ghf
     let f_high_mhz = fhigh / 1e6
     let g_hf_ms = ghf * 1e3
-    print g_hf_ms
+    * the g_hf_sigma row takes the dark figure; the 50 uA one is printed for the pole table
+    if $light = 0
+      print g_hf_ms
+    else
+      echo "g_hf at $light A: $&g_hf_ms mS"
+    end
     echo "photocurrent $light A: |g(1 MHz)| $&g_1mhz_ms mS, f_z $&f_z_mhz MHz, fast path -3 dB at $&f_high_mhz MHz"
   end
   destroy all

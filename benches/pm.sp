@@ -28,16 +28,13 @@ vzref zref 0 1.25
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* gmin and source stepping rarely settle the tail gate filters, so the operating point falls back to a transient
-optran 1 1 1 20n 100u 0
+* if gmin and source stepping fail, the operating point comes from a transient with the supplies ramped over 10 us
+optran 1 1 1 20n 100u 10u
 
 * 10 pF at x stands in for the photodiode capacitance in the stability row, the 1 MOhm shunt stays
 * as the only dc path at x besides the loop
 * measure/loop.py combines the two runs into the loop gain and its margin (post script)
-* light is reached by one dc sweep from the dark point, and both loads are analysed at that point:
-* a fresh operating point with light falls into the ss_cold limit cycle
 foreach light 0 50u
-  dc ipd 0 $light 1u
   alter ipd dc = $light
   foreach load 10 2
     if $load = 10

@@ -11,8 +11,8 @@ ipd pdret x dc 0
 
 .control
 set num_threads=1
-* gmin and source stepping rarely settle the tail gate filters, so the operating point falls back to a transient
-optran 1 1 1 20n 100u 0
+* if gmin and source stepping fail, the operating point comes from a transient with the supplies ramped over 10 us
+optran 1 1 1 20n 100u 10u
 tran 1n 2u
 meas tran supply_a avg i(vdd) from=1u to=2u
 meas tran supply_v avg v(vdd) from=1u to=2u

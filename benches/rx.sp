@@ -17,12 +17,10 @@ xcore vdd vss iref y x z trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
 
 .control
 set num_threads=1
-* gmin and source stepping rarely settle the tail gate filters, so the operating point falls back to a transient
-optran 1 1 1 20n 100u 0
+* if gmin and source stepping fail, the operating point comes from a transient with the supplies ramped over 10 us
+optran 1 1 1 20n 100u 10u
 
 foreach light 0 50u
-  * light is reached by a dc sweep from the dark point: a fresh operating point with light falls into the ss_cold limit cycle
-  dc ipd 0 $light 1u
   alter ipd dc = $light
   ac dec 20 1e4 1e8
   let zx = abs(v(x))

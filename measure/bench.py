@@ -97,7 +97,7 @@ def print_trimdac(folder):
 # loop whose gain stays below 1, so its largest gain is printed instead
 LOCAL_LOOPS = ("cm", "rn")
 POSITIVE_LOOPS = ("gm",)
-LIGHTS = ("0",)
+LIGHTS = ("0", "50u")
 
 
 def print_cmloop(folder):

@@ -268,7 +268,7 @@ def bias():
     s = Sheet('bias')
     ports(s, [('vdd', 'iopin'), ('vss', 'iopin'), ('iref', 'iopin'), ('y', 'ipin'), ('vb2', 'opin'),
               ('vbc1', 'opin'), ('vbc2', 'opin'), ('vbfn', 'opin'), ('vbfp', 'opin'), ('vbfg', 'ipin'),
-              ('vbt', 'opin'), ('vbdac', 'opin')], -480, 3400, -380)
+              ('vbt', 'opin'), ('vbdac', 'opin')], -480, 4400, -380)
 
     # reference
     s.nmos('mref', 0, 0, 'iref', 'iref', 'vss', 'vss', '4u', '1u', 1)
@@ -300,10 +300,16 @@ def bias():
     x = 7 * P
     s.pmos('mg4', x, -180, 'cgn', 'vbfg', 'vdd', 'vdd', '10u', '1u', 1)
     s.nmos('mg1', x, 0, 'cgn', 'cgn', 'vss', 'vss', '24u', '0.9u', 8)
-    s.nmos('msu', x, 180, 'vbfp', 'iref', 'cgn', 'vss', '1u', '4u', 1)
     x = 8 * P
     s.pmos('mg5', x, -180, 'vbfn', 'vbfp', 'vdd', 'vdd', '10u', '1u', 1)
     s.nmos('mgn', x, 0, 'vbfn', 'vbfn', 'vss', 'vss', '4u', '1u', 1)
+
+    # start-up: mss mirrors one finger of mg1; while the cell is off, mst pulls st high and msu pulls
+    # vbfp down; once the cell runs, mss sinks about 4 uA against 0.2 uA and holds msu off
+    x = 11 * P
+    s.pmos('mst', x, -180, 'st', 'vb2', 'vdd', 'vdd', '1u', '4u', 1)
+    s.nmos('mss', x, 0, 'st', 'cgn', 'vss', 'vss', '3u', '0.9u', 1)
+    s.nmos('msu', x + P, 0, 'vbfp', 'st', 'vss', 'vss', '1u', '1u', 1)
 
     # conveyor reference current
     x = 9 * P
@@ -325,7 +331,8 @@ def bias():
     s.note('mpy copies mp1 at 7 uA, rc2 drops 0.3 V', 4 * P - 20, y + 90)
     s.note('beta multiplier, k = 4, gm of mg1 near 1/r', 6 * P - 20, y)
     s.note('vbfg is joined to vbfp in ccii_core, apart for the loop probe', 6 * P - 20, y + 30)
-    s.note('msu starts it from iref, off once cgn is up', 7 * P - 20, y + 120)
+    s.note('no zero-current state: msu pulls vbfp down until mss carries the cell current', 11 * P - 20, y)
+    s.note('a gate on iref alone left the cell off at ss_cold, where leakage lifts cgn', 11 * P - 20, y + 30)
     s.note('vbfn for the fcs_fast nmos tail', 8 * P - 20, y + 150)
     s.note('1:8.5 replica of the conveyor reference stack', 9 * P - 20, y + 180)
     s.note('vbdac reference for trimdac, 31 nA units', 10 * P - 20, y)

@@ -43,8 +43,8 @@ xcore vdd vss iref y x z trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
 
 .control
 set num_threads=1
-* gmin and source stepping rarely settle the tail gate filters, so the operating point falls back to a transient
-optran 1 1 1 20n 100u 0
+* if gmin and source stepping fail, the operating point comes from a transient with the supplies ramped over 10 us
+optran 1 1 1 20n 100u 10u
 op
 let offset_mv = (v(x)-v(y))*1000
 print offset_mv
