@@ -20,8 +20,8 @@ rreplica replica 0 1g
 
 .control
 set num_threads=1
-* if gmin and source stepping fail, the operating point comes from a transient with the supplies ramped over 10 us
-optran 1 1 1 20n 100u 10u
+* with light, gmin and source stepping fail and the operating point comes from a transient; steps above 10 ns ran into nan at ss_cold
+optran 1 1 1 5n 100u 0
 tran 0.2n 450n
 meas tran zbefore find v(z) at=245n
 meas tran zafter find v(z) at=401n

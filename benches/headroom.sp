@@ -16,8 +16,8 @@ xcore vdd vss iref y x z trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
 
 .control
 set num_threads=1
-* if gmin and source stepping fail, the operating point comes from a transient with the supplies ramped over 10 us
-optran 1 1 1 20n 100u 10u
+* with light, gmin and source stepping fail and the operating point comes from a transient; steps above 10 ns ran into nan at ss_cold
+optran 1 1 1 5n 100u 0
 
 let overall = 10
 foreach level 1.2 1.75

@@ -29,12 +29,13 @@ vzref zref 0 1.25
 
 .control
 set num_threads=1
-* if gmin and source stepping fail, the operating point comes from a transient with the supplies ramped over 10 us
-optran 1 1 1 20n 100u 10u
+* with light, gmin and source stepping fail and the operating point comes from a transient; steps above 10 ns ran into nan at ss_cold
+optran 1 1 1 5n 100u 0
 
 * g is the transconductance from the sense gates into x: the fast path alone with sp and sn held,
 * then both paths. f_z is where the slow path's part equals g_hf, f_high where the fast path is 3 dB down
-foreach light 0 50u
+* dark only: the second run holds sp and sn with 1 F, which the transient fallback that light needs cannot settle
+foreach light 0
   alter csp = 1e-18
   alter csn = 1e-18
   alter ipd dc = $light
@@ -65,12 +66,7 @@ foreach light 0 50u
     let f_z_mhz = 5 * gslow5 / ghf
     let f_high_mhz = fhigh / 1e6
     let g_hf_ms = ghf * 1e3
-    * the g_hf_sigma row takes the dark figure; the 50 uA one is printed for the pole table
-    if $light = 0
-      print g_hf_ms
-    else
-      echo "g_hf at $light A: $&g_hf_ms mS"
-    end
+    print g_hf_ms
     echo "photocurrent $light A: |g(1 MHz)| $&g_1mhz_ms mS, f_z $&f_z_mhz MHz, fast path -3 dB at $&f_high_mhz MHz"
   end
   destroy all

@@ -28,8 +28,8 @@ vzref zref 0 1.25
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* if gmin and source stepping fail, the operating point comes from a transient with the supplies ramped over 10 us
-optran 1 1 1 20n 100u 10u
+* with light, gmin and source stepping fail and the operating point comes from a transient; steps above 10 ns ran into nan at ss_cold
+optran 1 1 1 5n 100u 0
 
 * 10 pF at x stands in for the photodiode capacitance in the stability row, the 1 MOhm shunt stays
 * as the only dc path at x besides the loop

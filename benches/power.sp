@@ -11,8 +11,8 @@ ipd pdret x dc 0
 
 .control
 set num_threads=1
-* if gmin and source stepping fail, the operating point comes from a transient with the supplies ramped over 10 us
-optran 1 1 1 20n 100u 10u
+* with light, gmin and source stepping fail and the operating point comes from a transient; steps above 10 ns ran into nan at ss_cold
+optran 1 1 1 5n 100u 0
 tran 1n 2u
 meas tran supply_a avg i(vdd) from=1u to=2u
 meas tran supply_v avg v(vdd) from=1u to=2u
