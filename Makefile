@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := fcs_gain fcs_fast follower_load fcs_convey convey_bias bias trimdac zclamp integrator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics sim test clean
+.PHONY: all netlists schematics sim test crossings clean
 
 all: netlists
 
@@ -71,6 +71,10 @@ test: netlists
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# outside ci: each block's shortest bench at the range crossings, into doc/crossings.rst
+crossings: netlists
+	python3 tools/crossings.py
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref 10u
 riref vdd iref 10meg
-vy ysrc 0 1.5
+vy ysrc 0 {yv}
 ry ysrc y 1k
 vtrimhigh trimhigh 0 {vdd}
 rtrim5 trimhigh trim5 1k

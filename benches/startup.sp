@@ -7,7 +7,7 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vss vss 0 0
 iref vdd iref pwl(0 0 10u 10u)
 riref vdd iref 10meg
-vy ysrc 0 1.5
+vy ysrc 0 {yv}
 ry ysrc y 1k
 rtrim5 vdd trim5 1k
 rtrim4 trim4 0 1k

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref 10u
 riref vdd iref 10meg
-vy ysrc 0 1.5
+vy ysrc 0 {yv}
 ry ysrc y 1k
 
 * trim pins driven through 1 kOhm, set code by code below

@@ -14,7 +14,7 @@ iref vdd iref 10u
 riref vdd iref 100meg
 
 * input and photodiode, returned to the Y potential
-vy ysrc 0 1.5
+vy ysrc 0 {yv}
 ry ysrc y 1k
 vpd pdret 0 1.5
 rpd x pdret 1meg
