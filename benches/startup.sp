@@ -27,5 +27,15 @@ tran 20n 120u uic
 
 * measure/settling.py finds the last time x or z is outside its window (post script)
 wrdata startup.txt v(vdd) v(x) v(y) v(z) v(vrst)
+
+* the constant-gm cell leaves its zero-current state once cgr, its resistor's top, passes half of its final drop
+let cgr = v(xchannel.xcore.xbias.cgr)
+let cgr_final = cgr[length(cgr) - 1]
+let cgr_half = cgr_final / 2
+meas tran cgm_start when cgr = cgr_half rise = 1
+let cgm_start_us = cgm_start * 1e6
+let cgr_final_mv = cgr_final * 1e3
+echo "constant-gm cell: resistor drop $&cgr_final_mv mV at the end"
+print cgm_start_us
 .endc
 .end
