@@ -47,10 +47,9 @@ def run_bench(bench, corners):
         command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner["name"], "--samples", "0"]
         proc = subprocess.run(command, capture_output=True, text=True)
         figures, rows = parse(bench, corner["name"], proc.stdout)
-        if proc.returncode != 0:
-            rows.append(f"signoff sim exited with {proc.returncode}: {proc.stderr.strip()[-300:]}")
-        if not figures and not rows:
-            rows.append("no figure printed: " + (proc.stdout + proc.stderr).strip()[-300:])
+        # signoff sim exits 1 on a missed row too, so only a run with no figure counts as failed
+        if not figures:
+            rows.append(f"no figure printed (exit {proc.returncode}): " + (proc.stdout + proc.stderr).strip()[-300:])
         results.append((corner["name"], figures, rows))
         print(f"{bench} {corner['name']}: {'; '.join(rows) if rows else 'done'}", flush=True)
     return bench, results
@@ -110,9 +109,10 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = dict(pool.map(lambda item: run_bench(item[1], corners), BENCHES))
     write(corners, results, OUT)
-    failed = sum(1 for runs in results.values() for _, _, rows in runs
-                 if any("exited" in row or "no figure" in row or "not measured" in row for row in rows))
-    print(f"{OUT}: {len(BENCHES) * len(corners)} runs, {failed} without a figure")
+    runs = [rows for bench_runs in results.values() for _, _, rows in bench_runs]
+    failed = sum(1 for rows in runs if any(row.startswith("no figure") or "not measured" in row for row in rows))
+    missed = sum(1 for rows in runs if any(", missed on" in row for row in rows))
+    print(f"{OUT}: {len(runs)} runs, {missed} with a missed row, {failed} without a figure")
     return 0
 
 
