@@ -214,10 +214,13 @@ def convey_bias():
               ('rp', 'opin'), ('vbc1x', 'opin'), ('vbc1c', 'opin'), ('vbc2c', 'opin'), ('vcl', 'opin'),
               ('vcn', 'opin'), ('vcp', 'opin')], -480, 2600, -380)
 
-    # rn replica, 10 uA into 45 kOhm
+    # rn replica, 10 uA into 39 kOhm under a narrow diode
+    # mx runs denser than mf1, so rn gains about 90 mV that grows with temperature as the tail v_dsat does.
+    # the small mx no longer holds the follower gate at ac ground, so cx does.
     s.pmos('mpx', 0, -180, 'vrx', 'vb2', 'vdd', 'vdd', '10u', '1u', 1)
-    s.nmos('mx', 0, 0, 'vrx', 'vrx', 'rxs', 'vss', '10u', '1u', 2)
-    s.res('rppd', 'rx', 20, 180, 'rxs', 'vss', '1u', '173u')
+    s.nmos('mx', 0, 0, 'vrx', 'vrx', 'rxs', 'vss', '3u', '1u', 1)
+    s.mim('cx', -160, 0, 'vrx', 'vss', '5.8u', '5.8u')
+    s.res('rppd', 'rx', 20, 180, 'rxs', 'vss', '1u', '150u')
 
     # rn flipped follower
     x = P
@@ -229,18 +232,20 @@ def convey_bias():
     x = 3 * P
     s.pmos('mrp', x, -180, 'rp', 'vb2', 'vdd', 'vdd', '60u', '1u', 6)
 
-    # nmos cascode gates, 0.4 V above rn, x side 0.16 V higher
+    # nmos cascode gates, 0.35 V above rn, x side 0.16 V higher
     x = 4 * P
     s.pmos('mpc1', x, -360, 'vbc1x', 'vb2', 'vdd', 'vdd', '10u', '1u', 1)
     s.res('rppd', 'rc1x', x + 20, -180, 'vbc1x', 'vbc1c', '1u', '61u')
     s.nmos('mc1', x, 0, 'vbc1c', 'vbc1c', 'c1s', 'vss', '4u', '0.45u', 1)
-    s.res('rppd', 'rc1', x + 20, 180, 'c1s', 'rn', '1u', '154u')
+    s.res('rppd', 'rc1', x + 20, 180, 'c1s', 'rn', '1u', '136u')
 
-    # pmos cascode gate 0.4 V below rp, clamp gate 0.18 V under it
+    # pmos cascode gate 0.4 V below rp, clamp gate 90 mV under it
+    # mc2 runs at half the density of the z-side cascode, so vbc2c rises with temperature and lifts the
+    # cascode edge at the hot corner, where the clamp needs it.
     x = 5 * P
     s.res('rppd', 'rc2', x + 20, -180, 'rp', 'c2s', '1u', '154u')
-    s.pmos('mc2', x, 0, 'vbc2c', 'vbc2c', 'c2s', 'vdd', '15u', '0.45u', 3)
-    s.res('rppd', 'rcl', x + 20, 180, 'vbc2c', 'vcl', '1u', '69u')
+    s.pmos('mc2', x, 0, 'vbc2c', 'vbc2c', 'c2s', 'vdd', '30u', '0.45u', 6)
+    s.res('rppd', 'rcl', x + 20, 180, 'vbc2c', 'vcl', '1u', '33u')
     s.nmos('mnc2', x, 360, 'vcl', 'vb1', 'vss', 'vss', '4u', '1u', 1)
 
     # reference cascode gates, tn and tp replicas
@@ -255,7 +260,7 @@ def convey_bias():
         s.wirecap(f'cw{i + 1}', -440 + 120 * i, 480, net, 'vss', '10f')
 
     y = 560
-    s.note('rn replica sets 0.45 V, the nmos tail drop and its v_dsat', -20, y)
+    s.note('rn replica puts tn near the nmos tail drop, its v_dsat and 0.09 V', -20, y)
     s.note('flipped follower holds rn low-impedance', P - 20, y + 30)
     s.note('rns senses rn at the conveyor, joined in ccii_core', P - 20, y + 60)
     s.note('diode stack current, rp floats one diode pair above rn', 3 * P - 20, y + 90)
@@ -388,12 +393,12 @@ def trimdac():
 def zclamp():
     s = Sheet('zclamp')
     ports(s, [('vdd', 'iopin'), ('vss', 'iopin'), ('z', 'iopin'), ('vcl', 'ipin')], -480, 800, -120)
-    s.pmos('mcs', 0, -60, 'cg', 'vcl', 'z', 'vdd', '10u', '0.45u', 2)
-    s.res('rhigh', 'rcg', 20, 180, 'cg', 'vss', '0.5u', '736u')
+    s.pmos('mcs', 0, -60, 'cg', 'vcl', 'z', 'vdd', '2u', '0.45u', 1)
+    s.res('rhigh', 'rcg', 20, 180, 'cg', 'vss', '0.5u', '2208u')
     s.nmos('mcl', 2 * P, 0, 'z', 'cg', 'vss', 'vss', '20u', '0.45u', 4)
-    s.note('sense device has the z-side cascode body and a gate 0.18 V under it', -20, 300)
-    s.note('so it turns on just below the cascode edge', -20, 330)
-    s.note('2 MOhm keeps mcl off until the sense current is up', -20, 360)
+    s.note('sense device has the z-side cascode body and a gate 90 mV under it', -20, 300)
+    s.note('6 MOhm keeps mcl off until the sense current nears 0.1 uA', -20, 330)
+    s.note('so the clamp goes from 10 nA to 50 uA within about 90 mV at 125 C', -20, 360)
     return s
 
 
