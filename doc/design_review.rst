@@ -72,12 +72,12 @@ signoff/pending.
        starts with a disturbed tail line
      - medium
      - zclamp cell at Z with its gate 0.18 V under the z-side cascode gate (Revision 2)
-     - overload row at every corner; clamp_leakage and clamp_onset rows (clamp_leakage still open at ss_hot)
+     - overload row at every corner; clamp_leakage and clamp_onset rows; clamp bench at the crossings (open at ff, 3.0 V, 125 C)
    * - R2-2
      - a common-mode loop through R_CM with a slow midpoint pole and little margin
      - medium
      - R_CM removed; in Revision 2 a common-mode amplifier holds the level-shifted sp/sn at the level-shifted Y
-     - cm_phase_margin row (cmloop bench, dark)
+     - cm_phase_margin row (cmloop bench, dark and at 50 uA)
    * - R2-3
      - r_x and phase margin only checked in the dark, while 50 uA moves the slow path
      - medium
@@ -106,7 +106,7 @@ signoff/pending.
    * - R3-3
      - no room for a Z clamp: 0.565 V between tp and 1.75 V
      - high
-     - conveyor PMOS pair body at VDD raises tp by the body effect; clamp gate vcl taken 0.18 V under the z-side cascode gate
+     - conveyor PMOS pair body at VDD raises tp by the body effect; clamp sense gate vcl 90 mV under the z-side cascode gate, whose replica mc2 runs at half the cascode's current density so that the edge rises with temperature; sense device into 6 MOhm of rhigh
      - overload, headroom_clamped, clamp_leakage and clamp_onset rows at every corner
    * - R3-4
      - half the conveyor current fails at 50 uA
@@ -117,17 +117,17 @@ signoff/pending.
      - the bp/bn common-mode current has no return and would unbalance the tails
      - high
      - complementary diode loads between rail rn (flipped follower) and rail rp (current source); M_L standing current returned by PMOS sources mrp and mrn
-     - z_offset_nominal and z_offset_sigma rows; g_hf_sigma row; cm_phase_margin row (open)
+     - z_offset_nominal and z_offset_sigma rows; g_hf_sigma row; cm_phase_margin row
    * - R4-1
      - the fcs_gain cascode gates vbc1 and vbc2 were VSS-referenced, so both fcs_gain pairs sat in triode (r_x 35 to 193 Ohm)
      - high
      - vbc1 and vbc2 derived from replicas of the fcs_gain pair sources on Y, 0.3 V of rppd from each; no rhigh in bias dividers
-     - headroom row at Y = 1.5 V; rx row; crossing runs at Y = 1.45 and 1.55 V
+     - headroom row at Y = 1.5 V; rx row; ai, rx, pm, startup, trimdac, channel and clamp at Y = 1.45 and 1.55 V (doc/crossings.rst)
    * - R4-2
      - the sp/sn common mode, two V_gs above VSS, left the fcs_gain output window by 0.1 V at ss_hot with 50 uA
      - high
      - a common-mode amplifier in follower_load holds the level-shifted sp/sn at the level-shifted Y; wider fcs_gain cascodes
-     - headroom row at 50 uA; rx and ai rows at 50 uA; cm_phase_margin row (open)
+     - headroom row at 50 uA; rx and ai rows at 50 uA; cm_phase_margin row
    * - R4-3
      - G_HF came to 1.06 mS, because each pair drain carries gm v/2, so the 10 pF margin was 33 to 36 deg
      - high
