@@ -68,6 +68,10 @@ block is drawn.
 `make sim` runs the whole channel at the typical corner (reset, a 20 uA, 100 ns pulse, integration).
 `make test` runs what CI runs: it builds the leaf netlists from the xschem schematics, runs the unit
 tests with pytest, then `signoff run` on every configuration in signoff/.
+`make crossings` (outside CI) runs each block's shortest bench at the corners that the specification's
+ranges allow beyond the four of the sign-off (ss at 3.0 V and -40 C with typical passives, ff at
+3.0 V and 125 C, each MOS corner with the other passive corner, Y at 1.45 and 1.55 V at ss_cold and
+ff_cold) and writes doc/crossings.rst.
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides xschem,
 ngspice and the IHP SG13G2 kit under PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS
@@ -78,11 +82,12 @@ is signed off.
 | folder | contents |
 |---|---|
 | cells/ | leaf blocks as xschem schematics, written by tools/make_schematics.py (`make schematics`) |
-| tools/ | the script that lays out the schematics, with the device sizes and their reasons |
+| tools/ | the script that lays out the schematics, with the device sizes and their reasons, and the crossings runner |
 | netlist/ | hand-written SPICE levels: follower, ccii_core, ccii_channel |
 | benches/ | ngspice testbenches, one per figure group |
 | trim/ | production trim procedure (successive approximation over the code) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
+| crossings/ | configuration of the crossing corners, run by `make crossings` |
 | doc/ | design review and design notes |
 | tests/ | unit tests of the trim procedure and of the bench measurements, their cases, and the planted faults |
 | measure/ | measurements of the pm, startup, trimdac and cmloop benches, run by signoff after each deck |
