@@ -23,6 +23,12 @@ def test_parse_takes_its_own_corner_and_every_row():
     assert len(rows) == 2
 
 
+def test_parse_keeps_fixed_conditions():
+    text = "trimdac ss_hot temp=27 vdd=3.3: max_step_mv=0.66\ntrimdac ss_hot_bcs: max_step_mv=9\n"
+    figures, _ = crossings.parse("trimdac", "ss_hot", text)
+    assert figures == ["temp=27 vdd=3.3 max_step_mv=0.66"]
+
+
 def test_parse_of_other_bench_finds_no_figure():
     figures, _ = crossings.parse("ai", "ss_cold_y145", OUTPUT)
     assert figures == []

@@ -31,11 +31,15 @@ def crossing_corners(config):
 
 def parse(bench, corner, text):
     """Figures and row verdicts that signoff sim printed for one run."""
-    prefix = f"{bench} {corner}:"
+    prefix = f"{bench} {corner}"
     figures, rows = [], []
     for line in text.splitlines():
-        if line.startswith(prefix):
-            figures.append(line[len(prefix):].strip())
+        # a row with fixed conditions prints them after the corner, as in "trimdac ss_hot temp=27 vdd=3.3:"
+        head, colon, rest = line.partition(":")
+        conditions = head[len(prefix):].split()
+        if colon and head.startswith(prefix) and (head == prefix or head[len(prefix)] == " ") \
+                and all("=" in condition for condition in conditions):
+            figures.append(" ".join(conditions + [rest.strip()]))
         elif line.startswith("row "):
             rows.append(line[4:].strip())
     return figures, rows
