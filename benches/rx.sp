@@ -17,12 +17,11 @@ xcore vdd vss iref y x z trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
 
 .control
 set num_threads=1
-* the 1 MOhm tail-filter lines defeat gmin and source stepping, so the operating point comes from a transient
-optran 1 1 1 50n 200u 0
+* with light, gmin and source stepping fail and the operating point comes from a transient; steps above 10 ns ran into nan at ss_cold
+optran 1 1 1 5n 100u 0
 
 foreach light 0 50u
   alter ipd dc = $light
-  op
   ac dec 20 1e4 1e8
   let zx = abs(v(x))
 

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref 10u
 riref vdd iref 10meg
-vy ysrc 0 1.5
+vy ysrc 0 {yv}
 ry ysrc y 1k
 
 * trim pins driven through 1 kOhm, set code by code below
@@ -33,8 +33,8 @@ xcore vdd vss iref y x z trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
 
 .control
 set num_threads=1
-* the 1 MOhm tail-filter lines defeat gmin and source stepping, so the operating point comes from a transient
-optran 1 1 1 50n 200u 0
+* with light, gmin and source stepping fail and the operating point comes from a transient; steps above 10 ns ran into nan at ss_cold
+optran 1 1 1 5n 100u 0
 * one operating point a code, because a dc sweep over the bits falls back to the transient op at nearly every step
 let offset = vector(64)
 let mlp = vector(64)

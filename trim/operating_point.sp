@@ -14,7 +14,7 @@ iref vdd iref 10u
 riref vdd iref 100meg
 
 * input and photodiode, returned to the Y potential
-vy ysrc 0 1.5
+vy ysrc 0 {yv}
 ry ysrc y 1k
 vpd pdret 0 1.5
 rpd x pdret 1meg
@@ -43,8 +43,8 @@ xcore vdd vss iref y x z trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
 
 .control
 set num_threads=1
-* the 1 MOhm tail-filter lines defeat gmin and source stepping, so the operating point comes from a transient
-optran 1 1 1 50n 200u 0
+* with light, gmin and source stepping fail and the operating point comes from a transient; steps above 10 ns ran into nan at ss_cold
+optran 1 1 1 5n 100u 0
 op
 let offset_mv = (v(x)-v(y))*1000
 print offset_mv
