@@ -60,12 +60,12 @@ def fcs_fast():
     ports(s, [('vdd', 'iopin'), ('vss', 'iopin'), ('y', 'ipin'), ('x', 'ipin'), ('bp', 'opin'), ('bn', 'opin'),
               ('vbfn', 'ipin'), ('vbfp', 'ipin')], -480, 800, -380, -80)
     L, C, R = 0, P, 2 * P
-    s.pmos('mtp', C, -360, 'tp', 'vbfp', 'vdd', 'vdd', '120u', '1u', 12)
+    s.pmos('mtp', C, -360, 'tp', 'vbfp', 'vdd', 'vdd', '120u', '4u', 12)  # l of mg3, low gm/i for the tail balance
     s.pmos('mp1', L, -180, 'bp', 'y', 'tp', 'tp', '72u', '0.45u', 18)
     s.pmos('mp2', R, -180, 'bn', 'x', 'tp', 'tp', '72u', '0.45u', 18, flip=1)
     s.nmos('mn1', L, 60, 'bp', 'y', 'tn', 'vss', '54u', '0.45u', 18)
     s.nmos('mn2', R, 60, 'bn', 'x', 'tn', 'vss', '54u', '0.45u', 18, flip=1)
-    s.nmos('mtn', C, 240, 'tn', 'vbfn', 'vss', 'vss', '48u', '1u', 12)
+    s.nmos('mtn', C, 240, 'tn', 'vbfn', 'vss', 'vss', '96u', '8u', 12)  # l of mgn, an imbalance lands in the diodes
     s.tee(-270, [('mtp', 'd'), ('mp1', 's'), ('mp2', 's')])
     s.tee(150, [('mtn', 'd'), ('mn1', 's'), ('mn2', 's')])
     s.stack('mp1', 'mn1')
@@ -147,8 +147,8 @@ def fcs_convey():
     L, C, R = 0, P, 2 * P
 
     # pmos tail, its rppd degeneration
-    s.res('rppd', 'rtp', C + 20, -900, 'vdd', 'stp', '20u', '90u')
-    s.pmos('mtp', C, -720, 'tp', 'gp', 'stp', 'vdd', '960u', '1.8u', 48)
+    s.res('rppd', 'rtp', C + 20, -900, 'vdd', 'stp', '40u', '180u')  # 1.2 kOhm, large for matching
+    s.pmos('mtp', C, -720, 'tp', 'gp', 'stp', 'vdd', '1920u', '3.6u', 96)  # long l, the kit's 3 nm length spread
 
     # conveying pairs with cascodes, pmos body at vdd
     s.pmos('mp1', L, -540, 'dpx', 'bp', 'tp', 'vdd', '48u', '0.45u', 12)
@@ -161,8 +161,8 @@ def fcs_convey():
     s.nmos('mn2', R, 60, 'dnz', 'bn', 'tn', 'vss', '12u', '0.45u', 3, flip=1)
 
     # nmos tail, its rppd degeneration
-    s.nmos('mtn', C, 240, 'tn', 'gn', 'stn', 'vss', '880u', '4u', 44)
-    s.res('rppd', 'rtn', C + 20, 420, 'stn', 'vss', '20u', '90u')
+    s.nmos('mtn', C, 240, 'tn', 'gn', 'stn', 'vss', '1320u', '6u', 66)  # long l also lowers g_ds near the edge
+    s.res('rppd', 'rtn', C + 20, 420, 'stn', 'vss', '40u', '180u')  # 1.2 kOhm, large for matching
 
     # current inputs, 1:4 diodes between the rails
     x = 4 * P
@@ -173,13 +173,13 @@ def fcs_convey():
 
     # tail reference at half current, one current through both halves
     x = -3 * P
-    s.res('rppd', 'rrp', x + 20, -900, 'vdd', 'srp', '10u', '90u')
-    s.pmos('mrp', x, -720, 'drp', 'gpr', 'srp', 'vdd', '480u', '1.8u', 24)
+    s.res('rppd', 'rrp', x + 20, -900, 'vdd', 'srp', '20u', '180u')  # half of each tail device
+    s.pmos('mrp', x, -720, 'drp', 'gpr', 'srp', 'vdd', '960u', '3.6u', 48)
     s.pmos('mcrp', x, -540, 'gpr', 'vcp', 'drp', 'vdd', '45u', '0.45u', 9)
-    s.nmos('mmid', x, -360, 'gpr', 'vbt', 'gnr', 'vss', '17u', '1u', 17)
+    s.nmos('mmid', x, -360, 'gpr', 'vbt', 'gnr', 'vss', '34u', '2u', 17)  # 8.5 times mtm, the tail level sets k
     s.nmos('mcrn', x, 60, 'gnr', 'vcn', 'drn', 'vss', '16u', '0.45u', 4)
-    s.nmos('mrn', x, 240, 'drn', 'gnr', 'srn', 'vss', '440u', '4u', 22)
-    s.res('rppd', 'rrn', x + 20, 420, 'srn', 'vss', '10u', '90u')
+    s.nmos('mrn', x, 240, 'drn', 'gnr', 'srn', 'vss', '660u', '6u', 33)
+    s.res('rppd', 'rrn', x + 20, 420, 'srn', 'vss', '20u', '180u')
 
     # tail gate filters
     x = -2 * P
@@ -294,28 +294,28 @@ def bias():
 
     # constant-gm cell
     x = 6 * P
-    s.pmos('mg3', x, -180, 'vbfp', 'vbfp', 'vdd', 'vdd', '10u', '1u', 1)
-    s.nmos('mg2', x, 0, 'vbfp', 'cgn', 'cgr', 'vss', '96u', '0.9u', 32)
-    s.res('rppd', 'rg', x + 20, 180, 'cgr', 'vss', '1u', '23.5u')
+    s.pmos('mg3', x, -180, 'vbfp', 'vbfp', 'vdd', 'vdd', '10u', '4u', 1)  # long mirror, its error moves the cell
+    s.nmos('mg2', x, 0, 'vbfp', 'cgn', 'cgr', 'vss', '288u', '2.7u', 48)
+    s.res('rppd', 'rg', x + 20, 180, 'cgr', 'vss', '2u', '43.6u')  # 2u wide, a 1u line spreads 0.45 %
     x = 7 * P
-    s.pmos('mg4', x, -180, 'cgn', 'vbfg', 'vdd', 'vdd', '10u', '1u', 1)
-    s.nmos('mg1', x, 0, 'cgn', 'cgn', 'vss', 'vss', '24u', '0.9u', 8)
+    s.pmos('mg4', x, -180, 'cgn', 'vbfg', 'vdd', 'vdd', '10u', '4u', 1)
+    s.nmos('mg1', x, 0, 'cgn', 'cgn', 'vss', 'vss', '72u', '2.7u', 12)  # little drop across rg, so area
     x = 8 * P
-    s.pmos('mg5', x, -180, 'vbfn', 'vbfp', 'vdd', 'vdd', '10u', '1u', 1)
-    s.nmos('mgn', x, 0, 'vbfn', 'vbfn', 'vss', 'vss', '4u', '1u', 1)
+    s.pmos('mg5', x, -180, 'vbfn', 'vbfp', 'vdd', 'vdd', '10u', '4u', 1)
+    s.nmos('mgn', x, 0, 'vbfn', 'vbfn', 'vss', 'vss', '8u', '8u', 1)  # long l, sets the fast nmos tail against mtp
 
     # start-up: mss mirrors one finger of mg1; while the cell is off, mst pulls st high and msu pulls
-    # vbfp down; once the cell runs, mss sinks about 4 uA against 0.2 uA and holds msu off
+    # vbfp down; once the cell runs, mss sinks about 1 uA against 0.2 uA and holds msu off
     x = 11 * P
     s.pmos('mst', x, -180, 'st', 'vb2', 'vdd', 'vdd', '1u', '4u', 1)
-    s.nmos('mss', x, 0, 'st', 'cgn', 'vss', 'vss', '3u', '0.9u', 1)
+    s.nmos('mss', x, 0, 'st', 'cgn', 'vss', 'vss', '6u', '2.7u', 1)
     s.nmos('msu', x + P, 0, 'vbfp', 'st', 'vss', 'vss', '1u', '1u', 1)
 
     # conveyor reference current
     x = 9 * P
     s.pmos('mpt', x, -180, 'vbt', 'vb2', 'vdd', 'vdd', '10u', '1u', 1)
-    s.nmos('mtm', x, 0, 'vbt', 'vbt', 'tr', 'vss', '2u', '1u', 2)
-    s.nmos('mtr', x, 180, 'tr', 'tr', 'trs', 'vss', '52u', '4u', 4)
+    s.nmos('mtm', x, 0, 'vbt', 'vbt', 'tr', 'vss', '4u', '2u', 2)
+    s.nmos('mtr', x, 180, 'tr', 'tr', 'trs', 'vss', '78u', '6u', 4)  # mrn over 8.5
     s.res('rppd', 'rtr', x + 20, 360, 'trs', 'vss', '2u', '153u')
 
     # dac reference
