@@ -76,29 +76,29 @@ ai (fcs_convey, convey_bias)
      - Figures
      - Rows
    * - ss_3v0_cold_typ
-     - ai=-1, nonlinearity_pct=0.0016655
-     - current_gain, met on the schematic: -1.000029 A/A (at least -1.01, at most -0.99) at ss_3v0_cold_typ
+     - ai=-1, nonlinearity_pct=0.0013023
+     - current_gain, met on the schematic: -1.000024 A/A (at least -1.01, at most -0.99) at ss_3v0_cold_typ
    * - ff_3v0_hot
-     - ai=-1.0001, nonlinearity_pct=0.0045238
-     - current_gain, met on the schematic: -1.000099 A/A (at least -1.01, at most -0.99) at ff_3v0_hot
+     - ai=-1.0001, nonlinearity_pct=0.0030481
+     - current_gain, met on the schematic: -1.000062 A/A (at least -1.01, at most -0.99) at ff_3v0_hot
    * - ff_cold_wcs
-     - ai=-1, nonlinearity_pct=0.0011094
-     - current_gain, met on the schematic: -1.000014 A/A (at least -1.01, at most -0.99) at ff_cold_wcs
+     - ai=-1, nonlinearity_pct=0.00070024
+     - current_gain, met on the schematic: -1.000007 A/A (at least -1.01, at most -0.99) at ff_cold_wcs
    * - ss_hot_bcs
-     - ai=-1.0002, nonlinearity_pct=0.0077535
-     - current_gain, met on the schematic: -1.000186 A/A (at least -1.01, at most -0.99) at ss_hot_bcs
+     - ai=-1.0002, nonlinearity_pct=0.0065015
+     - current_gain, met on the schematic: -1.000158 A/A (at least -1.01, at most -0.99) at ss_hot_bcs
    * - ss_cold_y145
-     - ai=-1, nonlinearity_pct=0.001848
-     - current_gain, met on the schematic: -1.000042 A/A (at least -1.01, at most -0.99) at ss_cold_y145
+     - ai=-1, nonlinearity_pct=0.0012344
+     - current_gain, met on the schematic: -1.000026 A/A (at least -1.01, at most -0.99) at ss_cold_y145
    * - ss_cold_y155
-     - ai=-1, nonlinearity_pct=0.0018818
-     - current_gain, met on the schematic: -1.000042 A/A (at least -1.01, at most -0.99) at ss_cold_y155
+     - ai=-1, nonlinearity_pct=0.0012234
+     - current_gain, met on the schematic: -1.000025 A/A (at least -1.01, at most -0.99) at ss_cold_y155
    * - ff_cold_y145
-     - ai=-1, nonlinearity_pct=0.0017804
-     - current_gain, met on the schematic: -1.000028 A/A (at least -1.01, at most -0.99) at ff_cold_y145
+     - ai=-1, nonlinearity_pct=0.0011863
+     - current_gain, met on the schematic: -1.000017 A/A (at least -1.01, at most -0.99) at ff_cold_y145
    * - ff_cold_y155
-     - ai=-1, nonlinearity_pct=0.0019119
-     - current_gain, met on the schematic: -1.000031 A/A (at least -1.01, at most -0.99) at ff_cold_y155
+     - ai=-1, nonlinearity_pct=0.0011961
+     - current_gain, met on the schematic: -1.000016 A/A (at least -1.01, at most -0.99) at ff_cold_y155
 
 rx (fcs_gain, fcs_fast, follower_load)
 --------------------------------------
@@ -111,29 +111,29 @@ rx (fcs_gain, fcs_fast, follower_load)
      - Figures
      - Rows
    * - ss_3v0_cold_typ
-     - rx_ohm=17.046..18.555
-     - rx, met on the schematic: 18.55503 Ohm (at most 30) at ss_3v0_cold_typ; 2 values from 17.046 to 18.555
+     - rx_ohm=16.912..18.363
+     - rx, met on the schematic: 18.3631 Ohm (at most 30) at ss_3v0_cold_typ; 2 values from 16.912 to 18.363
    * - ff_3v0_hot
-     - rx_ohm=22.248..24.394
-     - rx, met on the schematic: 24.39423 Ohm (at most 30) at ff_3v0_hot; 2 values from 22.248 to 24.394
+     - rx_ohm=22.523..24.779
+     - rx, met on the schematic: 24.77896 Ohm (at most 30) at ff_3v0_hot; 2 values from 22.523 to 24.779
    * - ff_cold_wcs
-     - rx_ohm=18.426..20.024
-     - rx, met on the schematic: 20.02424 Ohm (at most 30) at ff_cold_wcs; 2 values from 18.426 to 20.024
+     - rx_ohm=18.535..20.197
+     - rx, met on the schematic: 20.19679 Ohm (at most 30) at ff_cold_wcs; 2 values from 18.535 to 20.197
    * - ss_hot_bcs
-     - rx_ohm=21.434..23.553
-     - rx, met on the schematic: 23.55281 Ohm (at most 30) at ss_hot_bcs; 2 values from 21.434 to 23.553
+     - rx_ohm=21.343..23.415
+     - rx, met on the schematic: 23.41535 Ohm (at most 30) at ss_hot_bcs; 2 values from 21.343 to 23.415
    * - ss_cold_y145
-     - rx_ohm=18.849..20.548
-     - rx, met on the schematic: 20.54772 Ohm (at most 30) at ss_cold_y145; 2 values from 18.849 to 20.548
+     - rx_ohm=18.658..20.297
+     - rx, met on the schematic: 20.29747 Ohm (at most 30) at ss_cold_y145; 2 values from 18.658 to 20.297
    * - ss_cold_y155
-     - rx_ohm=18.827..20.375
-     - rx, met on the schematic: 20.37548 Ohm (at most 30) at ss_cold_y155; 2 values from 18.827 to 20.375
+     - rx_ohm=18.739..20.251
+     - rx, met on the schematic: 20.25103 Ohm (at most 30) at ss_cold_y155; 2 values from 18.739 to 20.251
    * - ff_cold_y145
-     - rx_ohm=14.97..16.411
-     - rx, met on the schematic: 16.41131 Ohm (at most 30) at ff_cold_y145; 2 values from 14.97 to 16.411
+     - rx_ohm=15.015..16.473
+     - rx, met on the schematic: 16.4725 Ohm (at most 30) at ff_cold_y145; 2 values from 15.015 to 16.473
    * - ff_cold_y155
-     - rx_ohm=14.879..16.237
-     - rx, met on the schematic: 16.23716 Ohm (at most 30) at ff_cold_y155; 2 values from 14.879 to 16.237
+     - rx_ohm=15.014..16.423
+     - rx, met on the schematic: 16.42311 Ohm (at most 30) at ff_cold_y155; 2 values from 15.014 to 16.423
 
 pm (follower loop)
 ------------------
@@ -146,29 +146,29 @@ pm (follower loop)
      - Figures
      - Rows
    * - ss_3v0_cold_typ
-     - crossover=4.8878e+07..1.7768e+08, phase_at_crossover=-138.83..-125.05, pm_deg=54.649..54.947, pm_photodiode_deg=41.167..41.819
-     - phase_margin, met on the schematic: 54.6493 deg (at least 50) at ss_3v0_cold_typ; 2 values from 54.649 to 54.947; phase_margin_photodiode, missed on the schematic: 41.1673 deg (at least 45) at ss_3v0_cold_typ; 2 values from 41.167 to 41.819, 2 outside
+     - crossover=5.077e+07..1.8548e+08, phase_at_crossover=-139.13..-124.09, pm_deg=55.538..55.913, pm_photodiode_deg=40.867..41.244
+     - phase_margin, met on the schematic: 55.5382 deg (at least 50) at ss_3v0_cold_typ; 2 values from 55.538 to 55.913; phase_margin_photodiode, missed on the schematic: 40.867 deg (at least 45) at ss_3v0_cold_typ; 2 values from 40.867 to 41.244, 2 outside
    * - ff_3v0_hot
-     - crossover=4.4059e+07..1.5579e+08, phase_at_crossover=-142.73..-125.39, pm_deg=54.536..54.611, pm_photodiode_deg=37.267..37.275
-     - phase_margin, met on the schematic: 54.5364 deg (at least 50) at ff_3v0_hot; 2 values from 54.536 to 54.611; phase_margin_photodiode, missed on the schematic: 37.267 deg (at least 45) at ff_3v0_hot; 2 values from 37.267 to 37.275, 2 outside
+     - crossover=4.3432e+07..1.5529e+08, phase_at_crossover=-142.1..-125.33, pm_deg=54.347..54.672, pm_photodiode_deg=37.903..38.904
+     - phase_margin, met on the schematic: 54.3468 deg (at least 50) at ff_3v0_hot; 2 values from 54.347 to 54.672; phase_margin_photodiode, missed on the schematic: 37.9028 deg (at least 45) at ff_3v0_hot; 2 values from 37.903 to 38.904, 2 outside
    * - ff_cold_wcs
-     - crossover=5.0074e+07..1.8558e+08, phase_at_crossover=-137.36..-121.95, pm_deg=57.659..58.047, pm_photodiode_deg=42.636..43.196
-     - phase_margin, met on the schematic: 57.6586 deg (at least 50) at ff_cold_wcs; 2 values from 57.659 to 58.047; phase_margin_photodiode, missed on the schematic: 42.6361 deg (at least 45) at ff_cold_wcs; 2 values from 42.636 to 43.196, 2 outside
+     - crossover=4.8255e+07..1.796e+08, phase_at_crossover=-136.02..-123.16, pm_deg=56.678..56.843, pm_photodiode_deg=43.978..44.148
+     - phase_margin, met on the schematic: 56.6782 deg (at least 50) at ff_cold_wcs; 2 values from 56.678 to 56.843; phase_margin_photodiode, missed on the schematic: 43.9785 deg (at least 45) at ff_cold_wcs; 2 values from 43.978 to 44.148, 2 outside
    * - ss_hot_bcs
-     - crossover=4.396e+07..1.5501e+08, phase_at_crossover=-143.18..-126.39, pm_deg=53.587..53.609, pm_photodiode_deg=36.821..36.88
-     - phase_margin, met on the schematic: 53.5868 deg (at least 50) at ss_hot_bcs; 2 values from 53.587 to 53.609; phase_margin_photodiode, missed on the schematic: 36.8208 deg (at least 45) at ss_hot_bcs; 2 values from 36.821 to 36.88, 2 outside
+     - crossover=4.4759e+07..1.5902e+08, phase_at_crossover=-144..-125.78, pm_deg=53.613..54.219, pm_photodiode_deg=36.003..37.474
+     - phase_margin, met on the schematic: 53.6131 deg (at least 50) at ss_hot_bcs; 2 values from 53.613 to 54.219; phase_margin_photodiode, missed on the schematic: 36.0027 deg (at least 45) at ss_hot_bcs; 2 values from 36.003 to 37.474, 2 outside
    * - ss_cold_y145
-     - crossover=4.5959e+07..1.6858e+08, phase_at_crossover=-137.41..-124.95, pm_deg=54.715..55.051, pm_photodiode_deg=42.594..43.441
-     - phase_margin, met on the schematic: 54.7149 deg (at least 50) at ss_cold_y145; 2 values from 54.715 to 55.051; phase_margin_photodiode, missed on the schematic: 42.5939 deg (at least 45) at ss_cold_y145; 2 values from 42.594 to 43.441, 2 outside
+     - crossover=4.7696e+07..1.7575e+08, phase_at_crossover=-137.48..-124.08, pm_deg=55.574..55.921, pm_photodiode_deg=42.524..42.533
+     - phase_margin, met on the schematic: 55.5742 deg (at least 50) at ss_cold_y145; 2 values from 55.574 to 55.921; phase_margin_photodiode, missed on the schematic: 42.5241 deg (at least 45) at ss_cold_y145; 2 values from 42.524 to 42.533, 2 outside
    * - ss_cold_y155
-     - crossover=4.6368e+07..1.703e+08, phase_at_crossover=-137.69..-124.6, pm_deg=55.132..55.4, pm_photodiode_deg=42.312..43.129
-     - phase_margin, met on the schematic: 55.1321 deg (at least 50) at ss_cold_y155; 2 values from 55.132 to 55.4; phase_margin_photodiode, missed on the schematic: 42.3124 deg (at least 45) at ss_cold_y155; 2 values from 42.312 to 43.129, 2 outside
+     - crossover=4.772e+07..1.7631e+08, phase_at_crossover=-137.5..-123.79, pm_deg=55.87..56.209, pm_photodiode_deg=42.496..42.516
+     - phase_margin, met on the schematic: 55.8697 deg (at least 50) at ss_cold_y155; 2 values from 55.87 to 56.209; phase_margin_photodiode, missed on the schematic: 42.4962 deg (at least 45) at ss_cold_y155; 2 values from 42.496 to 42.516, 2 outside
    * - ff_cold_y145
-     - crossover=5.5903e+07..2.0228e+08, phase_at_crossover=-139.97..-123.04, pm_deg=56.525..56.961, pm_photodiode_deg=40.026..40.251
-     - phase_margin, met on the schematic: 56.5252 deg (at least 50) at ff_cold_y145; 2 values from 56.525 to 56.961; phase_margin_photodiode, missed on the schematic: 40.0262 deg (at least 45) at ff_cold_y145; 2 values from 40.026 to 40.251, 2 outside
+     - crossover=5.4818e+07..1.9927e+08, phase_at_crossover=-139.26..-123.77, pm_deg=56.095..56.228, pm_photodiode_deg=40.74..41.187
+     - phase_margin, met on the schematic: 56.0947 deg (at least 50) at ff_cold_y145; 2 values from 56.095 to 56.228; phase_margin_photodiode, missed on the schematic: 40.7398 deg (at least 45) at ff_cold_y145; 2 values from 40.74 to 41.187, 2 outside
    * - ff_cold_y155
-     - crossover=5.6245e+07..2.0365e+08, phase_at_crossover=-140.24..-122.9, pm_deg=56.706..57.103, pm_photodiode_deg=39.764..39.947
-     - phase_margin, met on the schematic: 56.7056 deg (at least 50) at ff_cold_y155; 2 values from 56.706 to 57.103; phase_margin_photodiode, missed on the schematic: 39.7638 deg (at least 45) at ff_cold_y155; 2 values from 39.764 to 39.947, 2 outside
+     - crossover=5.4724e+07..1.994e+08, phase_at_crossover=-139.24..-123.64, pm_deg=56.225..56.364, pm_photodiode_deg=40.757..41.244
+     - phase_margin, met on the schematic: 56.2253 deg (at least 50) at ff_cold_y155; 2 values from 56.225 to 56.364; phase_margin_photodiode, missed on the schematic: 40.7572 deg (at least 45) at ff_cold_y155; 2 values from 40.757 to 41.244, 2 outside
 
 startup (bias)
 --------------
@@ -181,29 +181,29 @@ startup (bias)
      - Figures
      - Rows
    * - ss_3v0_cold_typ
-     - cgm_start=3.2026e-06, cgm_start_us=3.2026, settle_us=18.728
-     - startup, met on the schematic: 18.7281 us (at most 50) at ss_3v0_cold_typ
+     - cgm_start=3.7825e-06, cgm_start_us=3.7825, settle_us=22.032
+     - startup, met on the schematic: 22.032 us (at most 50) at ss_3v0_cold_typ
    * - ff_3v0_hot
-     - cgm_start=2.5625e-06, cgm_start_us=2.5625, settle_us=12.616
-     - startup, met on the schematic: 12.6155 us (at most 50) at ff_3v0_hot
+     - cgm_start=3.4762e-06, cgm_start_us=3.4762, settle_us=13.553
+     - startup, met on the schematic: 13.5534 us (at most 50) at ff_3v0_hot
    * - ff_cold_wcs
-     - cgm_start=2.3847e-06, cgm_start_us=2.3847, settle_us=17.985
-     - startup, met on the schematic: 17.9846 us (at most 50) at ff_cold_wcs
+     - cgm_start=2.797e-06, cgm_start_us=2.797, settle_us=2.4338
+     - startup, met on the schematic: 2.4338 us (at most 50) at ff_cold_wcs
    * - ss_hot_bcs
-     - cgm_start=3.0027e-06, cgm_start_us=3.0027, settle_us=9.1951
-     - startup, met on the schematic: 9.19513 us (at most 50) at ss_hot_bcs
+     - cgm_start=4.0417e-06, cgm_start_us=4.0417, settle_us=12.097
+     - startup, met on the schematic: 12.0967 us (at most 50) at ss_hot_bcs
    * - ss_cold_y145
-     - cgm_start=3.1646e-06, cgm_start_us=3.1646, settle_us=24.797
-     - startup, met on the schematic: 24.7969 us (at most 50) at ss_cold_y145
+     - cgm_start=3.7106e-06, cgm_start_us=3.7106, settle_us=28.554
+     - startup, met on the schematic: 28.5543 us (at most 50) at ss_cold_y145
    * - ss_cold_y155
-     - cgm_start=3.1646e-06, cgm_start_us=3.1646, settle_us=24.651
-     - startup, met on the schematic: 24.6512 us (at most 50) at ss_cold_y155
+     - cgm_start=3.7106e-06, cgm_start_us=3.7106, settle_us=28.971
+     - startup, met on the schematic: 28.9713 us (at most 50) at ss_cold_y155
    * - ff_cold_y145
-     - cgm_start=2.4519e-06, cgm_start_us=2.4519, settle_us=9.0433
-     - startup, met on the schematic: 9.04328 us (at most 50) at ff_cold_y145
+     - cgm_start=2.9039e-06, cgm_start_us=2.9039, settle_us=0
+     - startup, met on the schematic: 0 us (at most 50) at ff_cold_y145
    * - ff_cold_y155
-     - cgm_start=2.4519e-06, cgm_start_us=2.4519, settle_us=9.01
-     - startup, met on the schematic: 9.01 us (at most 50) at ff_cold_y155
+     - cgm_start=2.9038e-06, cgm_start_us=2.9038, settle_us=0
+     - startup, met on the schematic: 0 us (at most 50) at ff_cold_y155
 
 trimdac (trimdac)
 -----------------
@@ -216,29 +216,29 @@ trimdac (trimdac)
      - Figures
      - Rows
    * - ss_3v0_cold_typ
-     - temp=27 vdd=3.3 low_mv=-19.837, high_mv=19.197, max_step_mv=0.62006, min_step_mv=0.61858
-     - trim_reach_low, met on the schematic: -19.8373 mV (at most -16) at ss_3v0_cold_typ temp=27 vdd=3.3; trim_reach_high, met on the schematic: 19.1971 mV (at least 15.5) at ss_3v0_cold_typ temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.620062 mV (at most 0.75) at ss_3v0_cold_typ temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.618583 mV (at least 0.25) at ss_3v0_cold_typ temp=27 vdd=3.3
+     - temp=27 vdd=3.3 low_mv=-19.832, high_mv=19.192, max_step_mv=0.61988, min_step_mv=0.61838
+     - trim_reach_low, met on the schematic: -19.8316 mV (at most -16) at ss_3v0_cold_typ temp=27 vdd=3.3; trim_reach_high, met on the schematic: 19.1918 mV (at least 15.5) at ss_3v0_cold_typ temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.619877 mV (at most 0.75) at ss_3v0_cold_typ temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.618375 mV (at least 0.25) at ss_3v0_cold_typ temp=27 vdd=3.3
    * - ff_3v0_hot
-     - temp=27 vdd=3.3 low_mv=-19.487, high_mv=18.86, max_step_mv=0.60908, min_step_mv=0.60758
-     - trim_reach_low, met on the schematic: -19.487 mV (at most -16) at ff_3v0_hot temp=27 vdd=3.3; trim_reach_high, met on the schematic: 18.8596 mV (at least 15.5) at ff_3v0_hot temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.609079 mV (at most 0.75) at ff_3v0_hot temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.607579 mV (at least 0.25) at ff_3v0_hot temp=27 vdd=3.3
+     - temp=27 vdd=3.3 low_mv=-19.492, high_mv=18.864, max_step_mv=0.60923, min_step_mv=0.60778
+     - trim_reach_low, met on the schematic: -19.4918 mV (at most -16) at ff_3v0_hot temp=27 vdd=3.3; trim_reach_high, met on the schematic: 18.8645 mV (at least 15.5) at ff_3v0_hot temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.609229 mV (at most 0.75) at ff_3v0_hot temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.607782 mV (at least 0.25) at ff_3v0_hot temp=27 vdd=3.3
    * - ff_cold_wcs
-     - temp=27 vdd=3.3 low_mv=-20.781, high_mv=20.114, max_step_mv=0.64951, min_step_mv=0.64808
-     - trim_reach_low, met on the schematic: -20.7809 mV (at most -16) at ff_cold_wcs temp=27 vdd=3.3; trim_reach_high, met on the schematic: 20.1141 mV (at least 15.5) at ff_cold_wcs temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.649515 mV (at most 0.75) at ff_cold_wcs temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.64808 mV (at least 0.25) at ff_cold_wcs temp=27 vdd=3.3
+     - temp=27 vdd=3.3 low_mv=-20.789, high_mv=20.122, max_step_mv=0.64977, min_step_mv=0.64842
+     - trim_reach_low, met on the schematic: -20.7892 mV (at most -16) at ff_cold_wcs temp=27 vdd=3.3; trim_reach_high, met on the schematic: 20.1224 mV (at least 15.5) at ff_cold_wcs temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.649771 mV (at most 0.75) at ff_cold_wcs temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.648419 mV (at least 0.25) at ff_cold_wcs temp=27 vdd=3.3
    * - ss_hot_bcs
-     - temp=27 vdd=3.3 low_mv=-18.539, high_mv=17.937, max_step_mv=0.5795, min_step_mv=0.57785
-     - trim_reach_low, met on the schematic: -18.5394 mV (at most -16) at ss_hot_bcs temp=27 vdd=3.3; trim_reach_high, met on the schematic: 17.9374 mV (at least 15.5) at ss_hot_bcs temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.579504 mV (at most 0.75) at ss_hot_bcs temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.57785 mV (at least 0.25) at ss_hot_bcs temp=27 vdd=3.3
+     - temp=27 vdd=3.3 low_mv=-18.532, high_mv=17.93, max_step_mv=0.57925, min_step_mv=0.57755
+     - trim_reach_low, met on the schematic: -18.5315 mV (at most -16) at ss_hot_bcs temp=27 vdd=3.3; trim_reach_high, met on the schematic: 17.93 mV (at least 15.5) at ss_hot_bcs temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.579253 mV (at most 0.75) at ss_hot_bcs temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.577548 mV (at least 0.25) at ss_hot_bcs temp=27 vdd=3.3
    * - ss_cold_y145
-     - temp=27 vdd=3.3 low_mv=-21.169, high_mv=20.487, max_step_mv=0.66171, min_step_mv=0.66017
-     - trim_reach_low, met on the schematic: -21.169 mV (at most -16) at ss_cold_y145 temp=27 vdd=3.3; trim_reach_high, met on the schematic: 20.487 mV (at least 15.5) at ss_cold_y145 temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.661712 mV (at most 0.75) at ss_cold_y145 temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.660167 mV (at least 0.25) at ss_cold_y145 temp=27 vdd=3.3
+     - temp=27 vdd=3.3 low_mv=-21.165, high_mv=20.483, max_step_mv=0.66157, min_step_mv=0.66005
+     - trim_reach_low, met on the schematic: -21.1647 mV (at most -16) at ss_cold_y145 temp=27 vdd=3.3; trim_reach_high, met on the schematic: 20.4832 mV (at least 15.5) at ss_cold_y145 temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.661569 mV (at most 0.75) at ss_cold_y145 temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.660048 mV (at least 0.25) at ss_cold_y145 temp=27 vdd=3.3
    * - ss_cold_y155
-     - temp=27 vdd=3.3 low_mv=-21.111, high_mv=20.434, max_step_mv=0.65987, min_step_mv=0.65857
-     - trim_reach_low, met on the schematic: -21.1115 mV (at most -16) at ss_cold_y155 temp=27 vdd=3.3; trim_reach_high, met on the schematic: 20.4338 mV (at least 15.5) at ss_cold_y155 temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.659873 mV (at most 0.75) at ss_cold_y155 temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.658573 mV (at least 0.25) at ss_cold_y155 temp=27 vdd=3.3
+     - temp=27 vdd=3.3 low_mv=-21.109, high_mv=20.431, max_step_mv=0.65978, min_step_mv=0.65848
+     - trim_reach_low, met on the schematic: -21.1087 mV (at most -16) at ss_cold_y155 temp=27 vdd=3.3; trim_reach_high, met on the schematic: 20.4314 mV (at least 15.5) at ss_cold_y155 temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.659781 mV (at most 0.75) at ss_cold_y155 temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.658482 mV (at least 0.25) at ss_cold_y155 temp=27 vdd=3.3
    * - ff_cold_y145
-     - temp=27 vdd=3.3 low_mv=-18.221, high_mv=17.63, max_step_mv=0.56953, min_step_mv=0.5678
-     - trim_reach_low, met on the schematic: -18.2211 mV (at most -16) at ff_cold_y145 temp=27 vdd=3.3; trim_reach_high, met on the schematic: 17.6297 mV (at least 15.5) at ff_cold_y145 temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.569533 mV (at most 0.75) at ff_cold_y145 temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.567804 mV (at least 0.25) at ff_cold_y145 temp=27 vdd=3.3
+     - temp=27 vdd=3.3 low_mv=-18.222, high_mv=17.631, max_step_mv=0.56957, min_step_mv=0.56786
+     - trim_reach_low, met on the schematic: -18.2222 mV (at most -16) at ff_cold_y145 temp=27 vdd=3.3; trim_reach_high, met on the schematic: 17.631 mV (at least 15.5) at ff_cold_y145 temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.569568 mV (at most 0.75) at ff_cold_y145 temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.567861 mV (at least 0.25) at ff_cold_y145 temp=27 vdd=3.3
    * - ff_cold_y155
-     - temp=27 vdd=3.3 low_mv=-18.172, high_mv=17.585, max_step_mv=0.56798, min_step_mv=0.56641
-     - trim_reach_low, met on the schematic: -18.1719 mV (at most -16) at ff_cold_y155 temp=27 vdd=3.3; trim_reach_high, met on the schematic: 17.5846 mV (at least 15.5) at ff_cold_y155 temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.56798 mV (at most 0.75) at ff_cold_y155 temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.566405 mV (at least 0.25) at ff_cold_y155 temp=27 vdd=3.3
+     - temp=27 vdd=3.3 low_mv=-18.174, high_mv=17.587, max_step_mv=0.56805, min_step_mv=0.5665
+     - trim_reach_low, met on the schematic: -18.174 mV (at most -16) at ff_cold_y155 temp=27 vdd=3.3; trim_reach_high, met on the schematic: 17.5868 mV (at least 15.5) at ff_cold_y155 temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.568045 mV (at most 0.75) at ff_cold_y155 temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.566499 mV (at least 0.25) at ff_cold_y155 temp=27 vdd=3.3
 
 channel (integrator)
 --------------------
@@ -251,29 +251,29 @@ channel (integrator)
      - Figures
      - Rows
    * - ss_3v0_cold_typ
-     - zbefore=1.2483, zafter=1.7433, rbefore=0, rafter=0.50767, swing_4pf_v=0.49496
-     - channel_typical, met on the schematic: 0.4949594 V (at least 0.485, at most 0.515) at ss_3v0_cold_typ; integrator, met on the schematic: 0.4949594 V (at least 0.485, at most 0.515) at ss_3v0_cold_typ
+     - zbefore=1.2484, zafter=1.7438, rbefore=0, rafter=0.50767, swing_4pf_v=0.49536
+     - channel_typical, met on the schematic: 0.4953553 V (at least 0.485, at most 0.515) at ss_3v0_cold_typ; integrator, met on the schematic: 0.4953553 V (at least 0.485, at most 0.515) at ss_3v0_cold_typ
    * - ff_3v0_hot
-     - zbefore=1.2488, zafter=1.7369, rbefore=0, rafter=0.50737, swing_4pf_v=0.4883
-     - channel_typical, met on the schematic: 0.4882989 V (at least 0.485, at most 0.515) at ff_3v0_hot; integrator, met on the schematic: 0.4882989 V (at least 0.485, at most 0.515) at ff_3v0_hot
+     - zbefore=1.2483, zafter=1.736, rbefore=0, rafter=0.50737, swing_4pf_v=0.48786
+     - channel_typical, met on the schematic: 0.4878607 V (at least 0.485, at most 0.515) at ff_3v0_hot; integrator, met on the schematic: 0.4878607 V (at least 0.485, at most 0.515) at ff_3v0_hot
    * - ff_cold_wcs
-     - zbefore=1.2473, zafter=1.6984, rbefore=0, rafter=0.46161, swing_4pf_v=0.49593
-     - channel_typical, met on the schematic: 0.4959342 V (at least 0.485, at most 0.515) at ff_cold_wcs; integrator, met on the schematic: 0.4959342 V (at least 0.485, at most 0.515) at ff_cold_wcs
+     - zbefore=1.2473, zafter=1.6982, rbefore=0, rafter=0.46161, swing_4pf_v=0.49577
+     - channel_typical, met on the schematic: 0.4957725 V (at least 0.485, at most 0.515) at ff_cold_wcs; integrator, met on the schematic: 0.4957725 V (at least 0.485, at most 0.515) at ff_cold_wcs
    * - ss_hot_bcs
-     - zbefore=1.2489, zafter=1.7989, rbefore=0, rafter=0.56361, swing_4pf_v=0.49531
-     - channel_typical, met on the schematic: 0.4953111 V (at least 0.485, at most 0.515) at ss_hot_bcs; integrator, met on the schematic: 0.4953111 V (at least 0.485, at most 0.515) at ss_hot_bcs
+     - zbefore=1.249, zafter=1.7992, rbefore=0, rafter=0.56361, swing_4pf_v=0.49553
+     - channel_typical, met on the schematic: 0.4955299 V (at least 0.485, at most 0.515) at ss_hot_bcs; integrator, met on the schematic: 0.4955299 V (at least 0.485, at most 0.515) at ss_hot_bcs
    * - ss_cold_y145
-     - zbefore=1.2487, zafter=1.7008, rbefore=0, rafter=0.46161, swing_4pf_v=0.49715
-     - channel_typical, met on the schematic: 0.4971535 V (at least 0.485, at most 0.515) at ss_cold_y145; integrator, met on the schematic: 0.4971535 V (at least 0.485, at most 0.515) at ss_cold_y145
+     - zbefore=1.2489, zafter=1.7017, rbefore=0, rafter=0.46161, swing_4pf_v=0.49789
+     - channel_typical, met on the schematic: 0.4978858 V (at least 0.485, at most 0.515) at ss_cold_y145; integrator, met on the schematic: 0.4978858 V (at least 0.485, at most 0.515) at ss_cold_y145
    * - ss_cold_y155
-     - zbefore=1.2478, zafter=1.6968, rbefore=0, rafter=0.46161, swing_4pf_v=0.49378
-     - channel_typical, met on the schematic: 0.4937791 V (at least 0.485, at most 0.515) at ss_cold_y155; integrator, met on the schematic: 0.4937791 V (at least 0.485, at most 0.515) at ss_cold_y155
+     - zbefore=1.2479, zafter=1.6973, rbefore=0, rafter=0.46161, swing_4pf_v=0.49418
+     - channel_typical, met on the schematic: 0.4941815 V (at least 0.485, at most 0.515) at ss_cold_y155; integrator, met on the schematic: 0.4941815 V (at least 0.485, at most 0.515) at ss_cold_y155
    * - ff_cold_y145
-     - zbefore=1.2478, zafter=1.7993, rbefore=0, rafter=0.56395, swing_4pf_v=0.49639
-     - channel_typical, met on the schematic: 0.4963898 V (at least 0.485, at most 0.515) at ff_cold_y145; integrator, met on the schematic: 0.4963898 V (at least 0.485, at most 0.515) at ff_cold_y145
+     - zbefore=1.2476, zafter=1.7986, rbefore=0, rafter=0.56395, swing_4pf_v=0.49588
+     - channel_typical, met on the schematic: 0.4958849 V (at least 0.485, at most 0.515) at ff_cold_y145; integrator, met on the schematic: 0.4958849 V (at least 0.485, at most 0.515) at ff_cold_y145
    * - ff_cold_y155
-     - zbefore=1.2467, zafter=1.7947, rbefore=0, rafter=0.56395, swing_4pf_v=0.49319
-     - channel_typical, met on the schematic: 0.4931948 V (at least 0.485, at most 0.515) at ff_cold_y155; integrator, met on the schematic: 0.4931948 V (at least 0.485, at most 0.515) at ff_cold_y155
+     - zbefore=1.2464, zafter=1.7933, rbefore=0, rafter=0.56395, swing_4pf_v=0.4922
+     - channel_typical, met on the schematic: 0.4922048 V (at least 0.485, at most 0.515) at ff_cold_y155; integrator, met on the schematic: 0.4922048 V (at least 0.485, at most 0.515) at ff_cold_y155
 
 clamp (zclamp)
 --------------
@@ -286,26 +286,26 @@ clamp (zclamp)
      - Figures
      - Rows
    * - ss_3v0_cold_typ
-     - leak=1.0267e-12, onset=1.9916, clamp_leak_na=0.0010267, clamp_onset_v=1.9916
-     - clamp_leakage, met on the schematic: 0.001026677 nA (at most 10) at ss_3v0_cold_typ; clamp_onset, met on the schematic: 1.991554 V (at most 2) at ss_3v0_cold_typ
+     - leak=1.1304e-12, onset=1.99, clamp_leak_na=0.0011304, clamp_onset_v=1.99
+     - clamp_leakage, met on the schematic: 0.001130359 nA (at most 10) at ss_3v0_cold_typ; clamp_onset, met on the schematic: 1.99 V (at most 2) at ss_3v0_cold_typ
    * - ff_3v0_hot
-     - leak=0.0029038, onset=1.6687, clamp_leak_na=2.9038e+06, clamp_onset_v=1.6687
-     - clamp_leakage, missed on the schematic: 2903791 nA (at most 10) at ff_3v0_hot; clamp_onset, met on the schematic: 1.66868 V (at most 2) at ff_3v0_hot
+     - leak=0.0028857, onset=1.6724, clamp_leak_na=2.8857e+06, clamp_onset_v=1.6724
+     - clamp_leakage, missed on the schematic: 2885705 nA (at most 10) at ff_3v0_hot; clamp_onset, met on the schematic: 1.672395 V (at most 2) at ff_3v0_hot
    * - ff_cold_wcs
-     - leak=1.4308e-11, onset=1.9288, clamp_leak_na=0.014308, clamp_onset_v=1.9288
-     - clamp_leakage, met on the schematic: 0.01430835 nA (at most 10) at ff_cold_wcs; clamp_onset, met on the schematic: 1.928785 V (at most 2) at ff_cold_wcs
+     - leak=1.3518e-11, onset=1.93, clamp_leak_na=0.013518, clamp_onset_v=1.93
+     - clamp_leakage, met on the schematic: 0.01351769 nA (at most 10) at ff_cold_wcs; clamp_onset, met on the schematic: 1.929984 V (at most 2) at ff_cold_wcs
    * - ss_hot_bcs
-     - leak=1.7608e-09, onset=1.9234, clamp_leak_na=1.7608, clamp_onset_v=1.9234
-     - clamp_leakage, met on the schematic: 1.760781 nA (at most 10) at ss_hot_bcs; clamp_onset, met on the schematic: 1.923414 V (at most 2) at ss_hot_bcs
+     - leak=1.8737e-09, onset=1.9211, clamp_leak_na=1.8737, clamp_onset_v=1.9211
+     - clamp_leakage, met on the schematic: 1.873712 nA (at most 10) at ss_hot_bcs; clamp_onset, met on the schematic: 1.921104 V (at most 2) at ss_hot_bcs
    * - ss_cold_y145
-     - leak=1.9306e-12, onset=1.9735, clamp_leak_na=0.0019306, clamp_onset_v=1.9735
-     - clamp_leakage, met on the schematic: 0.00193064 nA (at most 10) at ss_cold_y145; clamp_onset, met on the schematic: 1.973499 V (at most 2) at ss_cold_y145
+     - leak=2.1552e-12, onset=1.9711, clamp_leak_na=0.0021552, clamp_onset_v=1.9711
+     - clamp_leakage, met on the schematic: 0.002155249 nA (at most 10) at ss_cold_y145; clamp_onset, met on the schematic: 1.97114 V (at most 2) at ss_cold_y145
    * - ss_cold_y155
-     - leak=2.1901e-12, onset=1.9709, clamp_leak_na=0.0021901, clamp_onset_v=1.9709
-     - clamp_leakage, met on the schematic: 0.002190087 nA (at most 10) at ss_cold_y155; clamp_onset, met on the schematic: 1.970874 V (at most 2) at ss_cold_y155
+     - leak=2.29e-12, onset=1.9702, clamp_leak_na=0.00229, clamp_onset_v=1.9702
+     - clamp_leakage, met on the schematic: 0.002289971 nA (at most 10) at ss_cold_y155; clamp_onset, met on the schematic: 1.970184 V (at most 2) at ss_cold_y155
    * - ff_cold_y145
-     - leak=4.6541e-12, onset=1.9641, clamp_leak_na=0.0046541, clamp_onset_v=1.9641
-     - clamp_leakage, met on the schematic: 0.004654146 nA (at most 10) at ff_cold_y145; clamp_onset, met on the schematic: 1.964094 V (at most 2) at ff_cold_y145
+     - leak=4.659e-12, onset=1.9641, clamp_leak_na=0.004659, clamp_onset_v=1.9641
+     - clamp_leakage, met on the schematic: 0.004659008 nA (at most 10) at ff_cold_y145; clamp_onset, met on the schematic: 1.964063 V (at most 2) at ff_cold_y145
    * - ff_cold_y155
-     - leak=5.3009e-12, onset=1.9612, clamp_leak_na=0.0053009, clamp_onset_v=1.9612
-     - clamp_leakage, met on the schematic: 0.005300903 nA (at most 10) at ff_cold_y155; clamp_onset, met on the schematic: 1.961166 V (at most 2) at ff_cold_y155
+     - leak=4.8995e-12, onset=1.9627, clamp_leak_na=0.0048995, clamp_onset_v=1.9627
+     - clamp_leakage, met on the schematic: 0.004899452 nA (at most 10) at ff_cold_y155; clamp_onset, met on the schematic: 1.962745 V (at most 2) at ff_cold_y155

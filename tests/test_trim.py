@@ -210,3 +210,16 @@ def test_singular_first_attempt_recovered_by_stepping():
 def test_singular_matrix_not_recovered_fails():
     with pytest.raises(LogError, match="singular matrix"):
         read_offset(CASES / "trim_singular_unrecovered.log", 27.0)
+
+
+def test_singular_first_attempt_recovered_by_transient_fallback():
+    assert read_offset(CASES / "trim_singular_recovered_transient.log", 27.0) == pytest.approx(-0.0595868)
+
+
+def test_singular_then_transient_fallback_failing_fails(tmp_path):
+    text = (CASES / "trim_singular_recovered_transient.log").read_text()
+    broken = text.replace("Note: Transient op finished successfully", "Warning: Transient op failed")
+    path = tmp_path / "op.log"
+    path.write_text(broken)
+    with pytest.raises(LogError, match="singular matrix"):
+        read_offset(path, 27.0)

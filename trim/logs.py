@@ -10,9 +10,12 @@ FAILURE = re.compile(
     r"|unable to|unknown|singular matrix|aborted|interrupted|fatal",
     re.IGNORECASE)
 
-# the first newton attempt may hit a singular matrix that gmin or source stepping then gets past
+# the first newton attempt may hit a singular matrix that gmin or source stepping, or the transient
+# fallback, then gets past
 RECOVERED = re.compile(r"^\s*Warning: singular matrix\b")
-STEPPING_DONE = re.compile(r"^\s*Note: (Dynamic gmin|True gmin|Source) stepping completed", re.IGNORECASE)
+STEPPING_DONE = re.compile(
+    r"^\s*Note: ((Dynamic gmin|True gmin|Source) stepping completed|Transient op finished successfully)",
+    re.IGNORECASE)
 
 # ngspice reads v() of a missing node as a constant (v(c) gives the speed of light), so a value
 # beyond any rail is taken as a garbled result

@@ -23,39 +23,42 @@ cancels the Y-to-X offset, and a bias block feeds every block from one reference
 Every figure below comes from `signoff run signoff/ccii.toml` at this revision, on the schematic
 netlists (no block is drawn yet, so nothing is extracted and nothing comes from the model). Corners
 are tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C).
-Where a bench runs at 0 and 50 uA of photocurrent, the worse value is given. The runs at the
+Where a bench runs at 0 and 50 uA of photocurrent, the worse value is given. The three trim rows
+(offset_trimmed, offset_untrimmed_sigma, offset_drift) come from `signoff sim signoff/ccii.toml trim
+--corner tt`, run after the trim procedure's log reader learnt to accept a singular first Newton
+attempt that the transient fallback then got past; in the full run one sample had stopped there. The runs at the
 crossings of the ranges are in doc/crossings.rst, written by `make crossings`.
 
 | row | worst value | limit | where | status |
 |---|---|---|---|---|
-| offset_trimmed | 0.308 mV | within 0.5 mV | tt, 25 mismatch samples | met (schematic) |
-| offset_untrimmed_sigma | 2.97 mV | at most 4 mV | tt, 25 samples | met (schematic) |
+| offset_trimmed | 0.305 mV | within 0.5 mV | tt, 25 mismatch samples | met (schematic) |
+| offset_untrimmed_sigma | 2.96 mV | at most 4 mV | tt, 25 samples | met (schematic) |
 | current_gain | -1.0001 A/A | -1.01 to -0.99 | ss_hot | met (schematic) |
-| bandwidth | 250 MHz | at least 60 MHz | ss_hot | met (schematic) |
-| rx | 27.1 Ohm | at most 30 Ohm | ss_hot, 50 uA | met (schematic) |
-| noise | 6.82 pA/rtHz | at most 10 | ss_hot | met (schematic) |
-| phase_margin (10 pF) | 54.1 deg | at least 50 | ss_hot | met (schematic) |
-| phase_margin_photodiode | 38.7 deg | at least 45 | ss_hot, 50 uA | missed (schematic) |
-| power | 2.30 mW | at most 2.4 mW | tt | met (schematic) |
+| bandwidth | 252 MHz | at least 60 MHz | ss_hot | met (schematic) |
+| rx | 27.0 Ohm | at most 30 Ohm | ss_hot, 50 uA | met (schematic) |
+| noise | 6.34 pA/rtHz | at most 10 | ss_hot | met (schematic) |
+| phase_margin (10 pF) | 54.0 deg | at least 50 | ss_hot | met (schematic) |
+| phase_margin_photodiode | 38.7 deg | at least 45 | ss_hot, dark | missed (schematic) |
+| power | 2.29 mW | at most 2.4 mW | tt | met (schematic) |
 | channel_typical | 0.495 V | 0.485 to 0.515 V | tt | met (schematic) |
-| integrator | 0.495 V | 0.485 to 0.515 V | ff_cold (0.495 V at every corner) | met (schematic) |
-| startup | 24.7 us | at most 50 us | ss_cold | met (schematic) |
+| integrator | 0.494 V | 0.485 to 0.515 V | ff_cold (0.494 to 0.496 V over the corners) | met (schematic) |
+| startup | 28.7 us | at most 50 us | ss_cold | met (schematic) |
 | trim_reach_low | -18.2 mV | at most -16 mV | ff_cold, 27 C, 3.3 V | met (schematic) |
 | trim_reach_high | 17.6 mV | at least 15.5 mV | ff_cold, 27 C, 3.3 V | met (schematic) |
 | trim_step_max | 0.661 mV | at most 0.75 mV | ss, 27 C, 3.3 V | met (schematic) |
 | trim_step_min | 0.567 mV | at least 0.25 mV | ff, 27 C, 3.3 V | met (schematic) |
 | model_bandwidth | not measured | within 15 % | | model not built |
-| z_offset_nominal (own row) | -0.032 uA | within 0.05 uA | ff_cold | met (schematic) |
-| z_offset_sigma (own row) | 0.227 uA | at most 0.1 uA | tt, 25 samples | missed (schematic) |
-| g_hf_sigma (own row) | 5.2 % | at most 3 % | tt, 25 samples | missed (schematic) |
-| overload (own row) | 0.493 V | 0.485 to 0.515 V | ss_hot | met (schematic) |
-| headroom (own row) | 0.088 V | at least 0.1 V | ss_hot, conveyor pmos tail | missed (schematic) |
+| z_offset_nominal (own row) | -0.012 uA | within 0.05 uA | ff_cold | met (schematic) |
+| z_offset_sigma (own row) | 0.120 uA | at most 0.1 uA | tt, 25 samples | missed (schematic) |
+| g_hf_sigma (own row) | 2.6 % | at most 3 % | tt, 25 samples | met (schematic) |
+| overload (own row) | 0.493 V | 0.485 to 0.515 V | ff_cold | met (schematic) |
+| headroom (own row) | 0.087 V | at least 0.1 V | ss_hot, conveyor pmos tail | missed (schematic) |
 | headroom_clamped (own row) | 0.051 V | at least 0 V | ss_hot | met (schematic) |
-| clamp_leakage (own row) | 4.5 nA | at most 10 nA | ss_hot, z at 1.75 V | met (schematic) |
+| clamp_leakage (own row) | 4.6 nA | at most 10 nA | ss_hot, z at 1.75 V | met (schematic) |
 | clamp_onset (own row) | 1.97 V | at most 2.0 V | ss_cold | met (schematic) |
-| cm_phase_margin (own row) | 47.4 deg | at least 45 deg | ff_cold, rn follower | met (schematic) |
-| cgm_loop_gain (own row) | 0.485 | at most 0.8 | ss_hot | met (schematic) |
-| noise_stretch | 6.82 pA/rtHz | at most 6 | ss_hot | missed, stretch (schematic) |
+| cm_phase_margin (own row) | 48.0 deg | at least 45 deg | ff_cold, rn follower | met (schematic) |
+| cgm_loop_gain (own row) | 0.538 | at most 0.8 | ss_cold | met (schematic) |
+| noise_stretch | 6.34 pA/rtHz | at most 6 | ss_hot | missed, stretch (schematic) |
 | offset_drift | 1.40 mV | at most 1 mV | tt, 25 samples | missed, stretch (schematic) |
 
 The rows not met, the crossing that misses (the clamp at ff, 3.0 V, 125 C), and every part of the
