@@ -161,13 +161,13 @@ signoff/pending.
    * - R4-9
      - a 2.7 um2 constant-gm device moved G_HF by 5.9 % per sigma
      - low
-     - mg1 and mg2 at four times the area and the same w/l per current
-     - g_hf_sigma row
+     - mg1 and mg2 at 72u/2.7u and 288u/2.7u, the constant-gm mirrors and fcs_fast tails long (4u to 8u), since the spread came mostly from DC errors into the NMOS diodes
+     - g_hf_sigma row (2.6 % at tt)
    * - R4-10
      - gm R of 2.2 to 2.9 in the tails gives 0.11 to 0.14 uA of dark Z current sigma
      - low
-     - none yet: larger tail arrays cost about 0.01 mm2
-     - z_offset_sigma row (open if missed)
+     - longer tails and references, tail resistors at four times their first area (0.045 mm2 in all)
+     - z_offset_sigma row (0.120 uA, open; a tail-balance trim or a full-current reference is the next step)
    * - R4-11
      - supply current above the 650 uA aimed at once R4-3 and R4-5 are fixed
      - low
