@@ -20,28 +20,31 @@ X_WINDOW_V = 1e-3
 Z_WINDOW_V = 5e-3
 
 
-def loop_figures(path, probe="vinject"):
+def tian_file(path, probe):
+    """Frequency and loop gain from the two injection runs of one probe in a wrdata file."""
     current = f"i({probe})"
     columns = read_columns(path, ["frequency", "sweep", "drive", "sense", current])
     frequency = columns["frequency"]
     if any(isinstance(value, complex) for value in frequency + columns["sweep"]):
         raise MeasureError(f"{path}: frequency is complex")
-    if any(abs(current - voltage) > 1e-6 * current for current, voltage in zip(frequency, columns["sweep"])):
+    if any(abs(first - second) > 1e-6 * first for first, second in zip(frequency, columns["sweep"])):
         raise MeasureError(f"{path}: the two injection runs have different frequencies")
     try:
-        loop = tian_loop_gain(columns["drive"], columns["sense"], columns[current])
+        return frequency, tian_loop_gain(columns["drive"], columns["sense"], columns[current])
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def loop_figures(path, probe="vinject"):
+    frequency, loop = tian_file(path, probe)
+    try:
         return phase_margin(frequency, loop)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
 
 
 def largest_gain(path, probe):
-    current = f"i({probe})"
-    columns = read_columns(path, ["frequency", "sweep", "drive", "sense", current])
-    try:
-        loop = tian_loop_gain(columns["drive"], columns["sense"], columns[current])
-    except MeasureError as error:
-        raise MeasureError(f"{path}: {error}") from None
+    _, loop = tian_file(path, probe)
     return max(abs(value) for value in loop)
 
 
