@@ -1,4 +1,5 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 # the design is drawn for this kit alone, whatever the shell exports
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
@@ -9,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := fcs_gain fcs_fast follower_load fcs_convey convey_bias bias trimdac zclamp integrator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics sim test crossings clean
+.PHONY: all netlists schematics layout sim test crossings clean
 
 all: netlists
 
@@ -47,6 +48,31 @@ build/netlist/%.spice: cells/%.sch
 	mv $$work/netlist $@
 	@echo "netlist $@"
 
+# drawn cells: one Magic script each in layout/, sharing layout/draw.tcl
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+GDS := $(DRAWN:%=build/gds/%.gds)
+
+layout: $(GDS)
+
+# each Magic run in a folder of its own with its own HOME; the resistors get
+# the marker layers that Magic leaves out of the GDS (layout/marks.py)
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/marks.py
+	@mkdir -p $(@D) build/layout
+	@set -e; \
+	work=$(CURDIR)/build/layout/$*; rm -rf $$work; mkdir -p $$work/home; \
+	if ! (cd $$work && HOME=$$work/home timeout 600 magic -dnull -noconsole \
+		-rcfile $(MAGICRC) $(CURDIR)/$< >log 2>&1 </dev/null); then \
+		tail -20 $$work/log; echo "$<: magic failed" >&2; exit 1; \
+	fi; \
+	if grep -E -i '^(error|.*: error)|invalid command|can.t read|no such' $$work/log; then \
+		echo "$<: errors in $$work/log" >&2; exit 1; \
+	fi; \
+	test -s $$work/$*.gds || { echo "$<: no GDS written" >&2; exit 1; }; \
+	$(PYTHON_EXE) layout/marks.py $$work/$*.gds; \
+	mv $$work/$*.gds $@
+	@echo "layout $@"
+
 # cells/*.sch are written by tools/make_schematics.py, then saved once by xschem in its own form
 schematics:
 	@mkdir -p build/schematics
@@ -65,7 +91,7 @@ sim: netlists
 # the sign-off configurations, every file in signoff/ but the included limits
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists
+test: netlists layout
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \

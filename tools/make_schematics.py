@@ -37,10 +37,6 @@ def fcs_gain():
     s.res('rppd', 'rsn1', L + 20, 420, 'ns1', 'tn', '1u', '38u')
     s.res('rppd', 'rsn2', R - 20, 420, 'ns2', 'tn', '1u', '38u')
     s.nmos('mtn', C, 600, 'tn', 'vb1', 'vss', 'vss', '8u', '1u', 2)
-    s.wirecap('cw1', -320, 600, 'tn', 'vss', '5f')
-    s.wirecap('cw2', -200, 600, 'tp', 'vss', '5f')
-    s.wirecap('cw3', -80, 600, 'sp', 'vss', '10f')
-    s.wirecap('cw4', 40, 600, 'sn', 'vss', '10f')
 
     n = 880
     s.note('28 uA, extra 2x4 uA for follower_load', n, -730)
@@ -51,7 +47,6 @@ def fcs_gain():
     s.note('small cascodes, their drains are most of c_s', n, -190)
     s.note('gates from replicas of the pair sources in bias', n, -160)
     s.note('20 uA nmos tail', n, 590)
-    s.note('wire load estimates', -340, 660)
     return s
 
 
@@ -70,14 +65,11 @@ def fcs_fast():
     s.tee(150, [('mtn', 'd'), ('mn1', 's'), ('mn2', 's')])
     s.stack('mp1', 'mn1')
     s.stack('mp2', 'mn2')
-    for i, (net, value) in enumerate([('bp', '10f'), ('bn', '10f'), ('tn', '10f'), ('tp', '10f')]):
-        s.wirecap(f'cw{i + 1}', -440 + 120 * i, 240, net, 'vss', value)
 
     n = 880
     s.note('120 uA tails on the constant-gm lines', n, -370)
     s.note('nmos at the w/l per current of mg1 in bias', n, -190)
     s.note('so g_f follows 1/r', n, -160)
-    s.note('wire load estimates', -460, 300)
     return s
 
 
@@ -188,9 +180,6 @@ def fcs_convey():
     s.res('rhigh', 'rfn', x, 120, 'gnr', 'gn', '0.5u', '170u')
     s.mim('cfn', x + 160, 120, 'gn', 'vss', '57.7u', '57.7u')
 
-    for i, (net, value) in enumerate([('bp', '15f'), ('bn', '15f'), ('x', '20f'), ('z', '20f'),
-                                      ('tn', '10f'), ('tp', '10f')]):
-        s.wirecap(f'cw{i + 1}', -40 + 120 * i, 600, net, 'vss', value)
 
     n = 1700
     s.note('170 uA tails, 0.2 V across 1.2 kOhm rppd', n, -900)
@@ -204,7 +193,6 @@ def fcs_convey():
     s.note('through both reference devices, so the tails match', -1200, -960)
     s.note('cascodes hold each reference at its tail drain voltage', -1200, -930)
     s.note('0.5 MOhm and 5 pF into each tail gate, near 40 kHz', -1200, 700)
-    s.note('wire load estimates', -60, 660)
     return s
 
 
