@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := fcs_gain fcs_fast follower_load fcs_convey convey_bias bias trimdac zclamp integrator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics layout sim test crossings clean
+.PHONY: all netlists schematics layout rules sim test crossings clean
 
 all: netlists
 
@@ -52,8 +52,9 @@ build/netlist/%.spice: cells/%.sch
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 GDS := $(DRAWN:%=build/gds/%.gds)
+PNG := $(DRAWN:%=doc/layout/%.png)
 
-layout: $(GDS)
+layout: $(GDS) $(PNG)
 
 # each Magic run in a folder of its own with its own HOME; the resistors get
 # the marker layers that Magic leaves out of the GDS (layout/marks.py)
@@ -73,6 +74,15 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/marks.py
 	mv $$work/$*.gds $@
 	@echo "layout $@"
 
+# the pictures in the readme, written from the gds
+doc/layout/%.png: build/gds/%.gds layout/png.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/png.py $< $@
+
+# latch-up distance and wide-metal spacing, measured on every built cell
+rules: $(GDS)
+	$(PYTHON_EXE) layout/rules.py $(GDS)
+
 # cells/*.sch are written by tools/make_schematics.py, then saved once by xschem in its own form
 schematics:
 	@mkdir -p build/schematics
@@ -91,7 +101,7 @@ sim: netlists
 # the sign-off configurations, every file in signoff/ but the included limits
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists layout
+test: netlists layout rules
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
