@@ -6,8 +6,8 @@ set xc 30.0     ;# axis of every row
 set gap 1.0     ;# diffusion to diffusion in a row
 
 # units centred on the axis with their diffusions centred on yc, whichever
-# side takes the gate contacts
-proc centred {yc items} {
+# side takes the gate contacts; draw is mos or lean
+proc centred {yc items {draw mos}} {
     set w [expr {-$::gap}]
     foreach it $items {
         lassign $it inst type wf l nf side
@@ -18,8 +18,38 @@ proc centred {yc items} {
         lassign $it inst type wf l nf side
         set half [expr {($nf * $l + ($nf - 1) * $::sd_gap + 0.68) / 2.0}]
         set y [expr {$side eq "t" ? $yc + $::shift : $yc - $::shift}]
-        mos $inst $type $wf $l $nf [expr {$x + $half}] $y $side
+        $draw $inst $type $wf $l $nf [expr {$x + $half}] $y $side
         set x [expr {$x + 2 * $half + $::gap}]
+    }
+}
+
+# pair unit as mos, but metal2 only on the middle 30 % of the source strips
+# and none on the drains, which keeps metal2 off bp and bn along the fingers
+proc lean {inst type wf l nf x y side} {
+    set topc [expr {$side eq "t" ? 1 : 0}]
+    place $inst sg13g2::sg13_hv_${type}mos $x $y [list w $wf l $l nf $nf \
+        topc $topc botc [expr {1 - $topc}] conn_gates 1 guard 0 viagate 0 \
+        viasrc 30 viadrn 0]
+    set pitch [expr {$l + $::sd_gap}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set ::sd($inst,$i) [expr {$x + ($i - $nf / 2.0) * $pitch}]
+    }
+    set ::gx($inst) [list]
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend ::gx($inst) [expr {$x + ($i + 0.5 - $nf / 2.0) * $pitch}]
+    }
+    set ::nf($inst) $nf
+    set ::side($inst) $side
+    set yc [expr {$side eq "t" ? $y - $::shift : $y + $::shift}]
+    set ::dtop($inst) [expr {$yc + $wf / 2.0}]
+    set ::dbot($inst) [expr {$yc - $wf / 2.0}]
+    set ::gl($inst) [expr {$side eq "t" ? $::dtop($inst) + 0.55 : $::dbot($inst) - 0.55}]
+}
+
+# drain strips of a lean unit up to a metal3 track at y
+proc tap_drain {inst y} {
+    for {set i 0} {$i <= $::nf($inst)} {incr i 2} {
+        vias $::sd($inst,$i) $y 1 3
     }
 }
 
@@ -40,6 +70,40 @@ proc ring_track {y x1 x2} {
     vias $b $y 1 3
 }
 
+# pair row, 3-finger units in abba abba abba between dummies, so that y and
+# x share one centroid on the axis. y gates above and x below in both rows
+# give trunks of one length, and the tail track between bp and bn couples
+# each to the quiet tail rather than to the other
+proc pair_row {dev type wf yc tail} {
+    set items [list [list ${dev}d0 $type $wf 0.45 1 t]]
+    set count(1) 0
+    set count(2) 0
+    foreach d {1 2 2 1 1 2 2 1 1 2 2 1} {
+        set name ${dev}${d}_$count($d)
+        lappend items [list $name $type $wf 0.45 3 [expr {$d == 1 ? "t" : "b"}]]
+        lappend units($d) $name
+        incr count($d)
+    }
+    lappend items [list ${dev}d1 $type $wf 0.45 1 t]
+    centred $yc $items lean
+
+    foreach d {1 2} net {bp bn} gate {y x} y [list [expr {$yc - 1.2}] [expr {$yc + 1.2}]] {
+        set first [lindex $units($d) 0]
+        set last [lindex $units($d) end]
+        foreach u $units($d) {
+            tap_sd $u s $yc
+            tap_drain $u $y
+            tap_g $u
+        }
+        hwire m3 $y $::sd($first,0) $::sd($last,2)
+        vias $::trunk($net) $y 3 4
+        hwire m2 $::gl($first) [lindex $::gx($first) 0] [lindex $::gx($last) end] 0.3
+        vias $::trunk($gate) $::gl($first) 2 4
+    }
+    hwire m3 $yc $::sd([lindex $items 1 0],1) $::sd([lindex $items end-1 0],3)
+    vias $::trunk($tail) $yc 3 4
+}
+
 # metal4 trunks, mirrored about the axis; tn and tp share the axis
 array set trunk [list tn $xc tp $xc bp [expr {$xc - 1.0}] bn [expr {$xc + 1.0}] \
     y [expr {$xc - 2.0}] x [expr {$xc + 2.0}]]
@@ -54,21 +118,9 @@ foreach yc $tn_rows {
     incr k
 }
 
-# nmos pair mn1 (y) and mn2 (x), 3-finger units in abba abba abba, so that
-# both share one centroid on the axis; mn1 takes its gates above, mn2 below
+# nmos pair mn1 (y) and mn2 (x), 3 um fingers
 set yn 33.3
-set pattern {1 2 2 1 1 2 2 1 1 2 2 1}
-set items [list {dnp0 n 3 0.45 1 t}]
-set count(1) 0; set count(2) 0
-set units(n1) {}; set units(n2) {}
-foreach d $pattern {
-    set name mn${d}_$count($d)
-    lappend items [list $name n 3 0.45 3 [expr {$d == 1 ? "t" : "b"}]]
-    lappend units(n$d) $name
-    incr count($d)
-}
-lappend items {dnp1 n 3 0.45 1 t}
-centred $yn $items
+pair_row mn n 3 $yn tn
 
 # substrate ring of the nmos rows, a wide vss rail below it
 set nx1 [expr {$xc - 28.6}]
@@ -81,8 +133,8 @@ foreach k {0 1 2} {
     dummy_to_ring dnl$k [expr {$nx1 + 0.2}]
     dummy_to_ring dnr$k [expr {$nx2 - 0.2}]
 }
-dummy_to_ring dnp0 [expr {$nx1 + 0.2}]
-dummy_to_ring dnp1 [expr {$nx2 - 0.2}]
+dummy_to_ring mnd0 [expr {$nx1 + 0.2}]
+dummy_to_ring mnd1 [expr {$nx2 - 0.2}]
 
 # tail sources to the ring, drains onto tn
 foreach yc $tn_rows k {0 1 2} {
@@ -97,24 +149,7 @@ foreach yc $tn_rows k {0 1 2} {
     vias $trunk(tn) $y_tn 3 4
 }
 
-# pair tracks, bp and bn either side of tn as in the pmos row, so that each
-# couples to the quiet tail node and not to the other
-set y_nbp [expr {$yn - 1.0}]
-set y_ntn $yn
-set y_nbn [expr {$yn + 1.0}]
-foreach u [concat $units(n1) $units(n2)] {tap_sd $u s $y_ntn}
-foreach u $units(n1) {tap_sd $u d $y_nbp}
-foreach u $units(n2) {tap_sd $u d $y_nbn}
-set first [lindex $items 1 0]
-set last [lindex $items end-1 0]
-hwire m3 $y_ntn $sd($first,1) $sd($last,3)
-hwire m3 $y_nbp $sd([lindex $units(n1) 0],0) $sd([lindex $units(n1) end],2)
-hwire m3 $y_nbn $sd([lindex $units(n2) 0],0) $sd([lindex $units(n2) end],2)
-vias $trunk(tn) $y_ntn 3 4
-vias $trunk(bp) $y_nbp 3 4
-vias $trunk(bn) $y_nbn 3 4
-
-# gates: vbfn out past the ring on metal2, y and x up their trunks
+# tail gates, vbfn out past the ring on metal2
 set xbias [expr {$nx2 + 1.0}]
 foreach k {0 1 2} {
     tap_g mtn${k}a
@@ -122,56 +157,20 @@ foreach k {0 1 2} {
     hwire m2 $gl(mtn${k}a) [lindex $gx(mtn${k}a) 0] $xbias 0.3
 }
 vwire m2 $xbias $gl(mtn0a) $gl(mtn2a) 0.3
-foreach u [concat $units(n1) $units(n2)] {tap_g $u}
-set u1 $units(n1); set u2 $units(n2)
-hwire m2 $gl([lindex $u1 0]) [lindex $gx([lindex $u1 0]) 0] [lindex $gx([lindex $u1 end]) end] 0.3
-hwire m2 $gl([lindex $u2 0]) [lindex $gx([lindex $u2 0]) 0] [lindex $gx([lindex $u2 end]) end] 0.3
-vias $trunk(y) $gl([lindex $u1 0]) 2 4
-vias $trunk(x) $gl([lindex $u2 0]) 2 4
 
-# pmos pair mp1 (y) and mp2 (x) as the nmos pair, 4 um fingers, in a well
-# of its own on tp; gates again y above and x below so that the y and x
-# trunks come out the same length
+# pmos pair mp1 (y) and mp2 (x), 4 um fingers, in a well of its own on tp
 set yp 43.05
-set items [list {dpp0 p 4 0.45 1 t}]
-set count(1) 0; set count(2) 0
-set units(p1) {}; set units(p2) {}
-foreach d $pattern {
-    set name mp${d}_$count($d)
-    lappend items [list $name p 4 0.45 3 [expr {$d == 1 ? "t" : "b"}]]
-    lappend units(p$d) $name
-    incr count($d)
-}
-lappend items {dpp1 p 4 0.45 1 t}
-centred $yp $items
+pair_row mp p 4 $yp tp
 
 set px1 [expr {$xc - 25.8}]
 set px2 [expr {$xc + 25.8}]
 set pring [list $px1 39.1 $px2 47.0]
 rect nwell {*}$pring
 ring n {*}$pring
-dummy_to_ring dpp0 [expr {$px1 + 0.2}]
-dummy_to_ring dpp1 [expr {$px2 - 0.2}]
+dummy_to_ring mpd0 [expr {$px1 + 0.2}]
+dummy_to_ring mpd1 [expr {$px2 - 0.2}]
 
-set y_pbp [expr {$yp - 1.0}]
-set y_ptp $yp
-set y_pbn [expr {$yp + 1.0}]
-foreach u [concat $units(p1) $units(p2)] {tap_sd $u s $y_ptp}
-foreach u $units(p1) {tap_sd $u d $y_pbp}
-foreach u $units(p2) {tap_sd $u d $y_pbn}
-ring_track $y_ptp $px1 $px2
-hwire m3 $y_pbp $sd([lindex $units(p1) 0],0) $sd([lindex $units(p1) end],2)
-hwire m3 $y_pbn $sd([lindex $units(p2) 0],0) $sd([lindex $units(p2) end],2)
-vias $trunk(tp) $y_ptp 3 4
-vias $trunk(bp) $y_pbp 3 4
-vias $trunk(bn) $y_pbn 3 4
-
-foreach u [concat $units(p1) $units(p2)] {tap_g $u}
-set u1 $units(p1); set u2 $units(p2)
-hwire m2 $gl([lindex $u1 0]) [lindex $gx([lindex $u1 0]) 0] [lindex $gx([lindex $u1 end]) end] 0.3
-hwire m2 $gl([lindex $u2 0]) [lindex $gx([lindex $u2 0]) 0] [lindex $gx([lindex $u2 end]) end] 0.3
-vias $trunk(y) $gl([lindex $u1 0]) 2 4
-vias $trunk(x) $gl([lindex $u2 0]) 2 4
+ring_track $yp $px1 $px2
 
 # pmos tail mtp, 10u/4u fingers in pairs, three units a row on two rows,
 # the middle unit on the axis; vdd well and ring
@@ -209,12 +208,12 @@ foreach yc $tp_rows k {0 1} {
 vwire m2 $xbias $gl(mtp0a) $gl(mtp1a) 0.3
 
 # trunks
-vwire m4 $trunk(tn) [expr {[lindex $tn_rows 0] + 1.0}] $y_ntn 0.4
-vwire m4 $trunk(bp) $y_nbp $y_pbp 0.4
-vwire m4 $trunk(bn) $y_nbn $y_pbn 0.4
-vwire m4 $trunk(y) $gl([lindex $units(n1) 0]) $gl([lindex $units(p1) 0]) 0.4
-vwire m4 $trunk(x) $gl([lindex $units(n2) 0]) $gl([lindex $units(p2) 0]) 0.4
-vwire m4 $trunk(tp) $y_ptp [expr {[lindex $tp_rows 1] + 1.0}] 0.4
+vwire m4 $trunk(tn) [expr {[lindex $tn_rows 0] + 1.0}] $yn 0.4
+vwire m4 $trunk(bp) [expr {$yn - 1.2}] [expr {$yp - 1.2}] 0.4
+vwire m4 $trunk(bn) [expr {$yn + 1.2}] [expr {$yp + 1.2}] 0.4
+vwire m4 $trunk(y) $gl(mn1_0) $gl(mp1_0) 0.4
+vwire m4 $trunk(x) $gl(mn2_0) $gl(mp2_0) 0.4
+vwire m4 $trunk(tp) $yp [expr {[lindex $tp_rows 1] + 1.0}] 0.4
 
 # ports
 pin vdd m1 $xc 76.8
