@@ -5,8 +5,8 @@ load fcs_fast -silent
 set xc 30.0     ;# axis of every row
 set gap 1.0     ;# diffusion to diffusion in a row
 
-# units centred on the axis with their diffusions centred on yc, whichever
-# side takes the gate contacts; draw is mos or lean
+# units centred on the axis, diffusions centred on yc whichever side takes
+# the gate contacts, drawn by mos or lean
 proc centred {yc items {draw mos}} {
     set w [expr {-$::gap}]
     foreach it $items {
@@ -104,7 +104,7 @@ proc pair_row {dev type wf yc tail} {
     vias $::trunk($tail) $yc 3 4
 }
 
-# metal4 trunks, mirrored about the axis; tn and tp share the axis
+# metal4 trunks mirrored about the axis, tn and tp on it
 array set trunk [list tn $xc tp $xc bp [expr {$xc - 1.0}] bn [expr {$xc + 1.0}] \
     y [expr {$xc - 2.0}] x [expr {$xc + 2.0}]]
 
@@ -172,8 +172,8 @@ dummy_to_ring mpd1 [expr {$px2 - 0.2}]
 
 ring_track $yp $px1 $px2
 
-# pmos tail mtp, 10u/4u fingers in pairs, three units a row on two rows,
-# the middle unit on the axis; vdd well and ring
+# pmos tail mtp, 10u/4u fingers in pairs, three units a row on two rows
+# with the middle unit on the axis, in the vdd well
 set tp_rows {56.7 68.75}
 set k 0
 foreach yc $tp_rows {
