@@ -36,7 +36,7 @@ proc pattern {y name letters kinds} {
     return [list ${name}l ${name}r]
 }
 
-# strips of one terminal (d even, s odd) of every unit of a device
+# strips of one terminal of a device, d even and s odd
 proc strips {dev term} {
     set xs {}
     foreach u $::units($dev) {
@@ -54,7 +54,7 @@ proc track {dev term y w args} {
     hwire m3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $w
 }
 
-# metal2 gate line of a device, run on to the x given
+# metal2 gate line, run on to the x given
 proc gateline {dev args} {
     set xs $args
     foreach u $::units($dev) {
@@ -80,7 +80,7 @@ proc dummies {pair xin} {
     }
 }
 
-# a row of via stacks along x, with one landing over each passed level
+# via stacks in a row, one landing a level
 proc viarow {x1 x2 y a b} {
     set n [expr {max(1, int(($x2 - $x1) / 0.6))}]
     for {set k 0} {$k <= $n} {incr k} {
@@ -132,6 +132,8 @@ set yps3 213.4; set yps2 221.4; set yps1 228.9
 set ptring {-110 234 110 308}
 set ypt {247.0 271.0 295.0}
 set yrp 357.5               ;# pmos tail resistors and cfp
+set ygnr [expr {[lindex $ntring 1] - 2.0}]  ;# gnr and gpr cross to their filters here
+set ygpr [expr {[lindex $ptring 3] + 2.0}]
 
 # nmos tails: mtn (a) and mrn (b), 3-finger 20 um units l = 6 at 2:1 in one
 # common-centroid group, each row symmetric about the axis; mtn gates below
@@ -293,8 +295,6 @@ foreach {net ya yb} [list \
         dpx [expr {$yps2 + 0.4}] [expr {$yps1 + 0.4}] \
         dpz [expr {$yps2 + 1.2}] [expr {$yps1 + 1.2}] \
         rn [expr {$yns3 - 0.9}] [expr {$yns3 + 1.5}] \
-        rp [expr {$yps3 - 1.2}] [expr {$yps3 + 1.5}] \
-        rn [expr {$yns3 - 0.9}] [expr {$yns3 + 1.5}] \
         rp [expr {$yps3 - 1.2}] [expr {$yps3 + 1.5}]] {
     vwire m4 $ch($net) $ya $yb 0.6
 }
@@ -315,10 +315,10 @@ vwire m4 $xtp [expr {$yps1 - 1.2}] [expr {[lindex $ypt 2] - 7}] 2.0
 vwire m4 $xtn [expr {$yns1 - 0.7}] [expr {[lindex $ynt 0] - 7}] 2.0
 vwire m4 $xdrp [expr {$yps3 + 1.2}] [expr {[lindex $ypt 2] - 3}] 0.6
 vwire m4 $xdrn [expr {$yns3 + 0.9}] [expr {[lindex $ynt 0] - 3}] 0.6
-vwire m4 $xgpr [expr {$yns4 - 0.3}] 310.0 0.6
-vwire m4 $xgnr [expr {$yns3 + 0.3}] 100.0 0.6
+vwire m4 $xgpr [expr {$yns4 - 0.3}] $ygpr 0.6
+vwire m4 $xgnr [expr {$yns3 + 0.3}] $ygnr 0.6
 vwire m4 $xgp [lindex $glp 0] [expr {$yrp - 28.85 - 3.5}] 1.0
-vwire m4 $xgn 86.0 [lindex $gln 2] 1.0
+vwire m4 $xgn [expr {$yrn + 32.0}] [lindex $gln 2] 1.0
 
 # tail resistors: rtp and rrp (rtn and rrn) as six 20 um strips of 90 um,
 # columns a b a a b a; the strings are 0-5 and 2-3 (tail) and 1-4
@@ -403,7 +403,7 @@ viarow 60.5 65.5 [expr {[lindex $ptring 3] - 0.5}] 1 4
 rect m1 60.0 [expr {[lindex $ptring 3] - 0.5}] 66.0 [expr {[lindex $ptring 3] + 0.5}]
 
 # rfn and rfp as two 85 um rhigh segments each, joined at the far end
-foreach {name yc dir net1 net2} [list rfn $yrn 1 gn gnr rfp $yrp -1 gp gpr] {
+foreach {name yc dir} [list rfn $yrn 1 rfp $yrp -1] {
     place ${name}a sg13g2::rhigh 88.0 $yc {w 0.5 l 85 bar 0 guard 0}
     place ${name}b sg13g2::rhigh 92.0 $yc {w 0.5 l 85 bar 0 guard 0}
     set yfar [expr {$yc - $dir * 42.74}]
@@ -421,16 +421,16 @@ vias 88.0 $yend(rfn) 2 3
 vias $xgn $yend(rfn) 3 4
 hwire m3 $yend(rfn) $xgn 88.0
 vias 92.0 $yend(rfn) 2 3
-vias $xgnr 100.0 3 4
-hwire m3 100.0 $xgnr 92.0
-vwire m3 92.0 $yend(rfn) 100.0
+vias $xgnr $ygnr 3 4
+hwire m3 $ygnr $xgnr 92.0
+vwire m3 92.0 $yend(rfn) $ygnr
 vias 88.0 $yend(rfp) 2 3
 vias $xgp $yend(rfp) 3 4
 hwire m3 $yend(rfp) $xgp 88.0
 vias 92.0 $yend(rfp) 2 3
-vias $xgpr 310.0 3 4
-hwire m3 310.0 $xgpr 92.0
-vwire m3 92.0 310.0 $yend(rfp)
+vias $xgpr $ygpr 3 4
+hwire m3 $ygpr $xgpr 92.0
+vwire m3 92.0 $ygpr $yend(rfp)
 
 # supplies on the rings
 pin vdd m1 0.0 [expr {[lindex $ptring 3] - 0.5}]
