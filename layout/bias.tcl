@@ -97,13 +97,19 @@ proc wire_row {row x1 x2} {
 
 # poly resistors as series segments standing on ybot, each resistor's
 # segments side by side and joined alternately at the top and the bottom, so
-# that both its ends come out at the bottom; items {name net1 net2 l count},
-# dummies {name - - l 1}
+# that both its ends come out at the bottom; items {name net1 net2 length
+# count}, dummies {name - - length 1}. every head the split adds is worth
+# 0.135 um of body in the kit's model, so the segments are that much shorter
+# and the chain simulates as the schematic's one resistor
 set resistors {}
+proc seg_length {length count} {
+    expr {round(($length - 0.135 * (2 * $count - 2)) / $count / 0.005) * 0.005}
+}
 proc res_group {x ybot w items} {
     set p [expr {$w + 0.48}]
     foreach it $items {
-        lassign $it name a b l count
+        lassign $it name a b length count
+        set l [seg_length $length $count]
         set segs {}
         for {set k 0} {$k < $count} {incr k} {
             place $name$k sg13g2::rppd $x [expr {$ybot + $l / 2.0}] [list w $w l $l bar 0 guard 0]
@@ -162,29 +168,28 @@ foreach n $rtracks {
 }
 set ybot [expr {$yr0 + 1.2 + $pitch * ([llength $rtracks] - 1) + 1.0}]
 
-# the long cascode-bias resistors of 1 um in one group, rc1 10 x 23 um,
-# rpy 2 x 19 um, rc2 8 x 20.25 um, a dummy at each end
+# the long cascode-bias resistors of 1 um in one group, rc1 in 6
+# segments, rpy in 2, rc2 in 4, a dummy at each end
 set res_spine(rd0) -1.2
 set res_spine(rd1) 1.2
-set xa [res_group 2.6 $ybot 1 {{rd0 - - 23 1} {rc1_ c1 ny 23 10} {rpy_ py2 py 19 2}
-                               {rc2_ py c2 20.25 8} {rd1 - - 20.25 1}}]
-# the 2 um resistors, rg 2 x 21.8 um for the constant-gm cell and rtr
-# 8 x 19.125 um for the conveyor reference line
+set xa [res_group 2.6 $ybot 1 [list [list rd0 - - [seg_length 230 6] 1] {rc1_ c1 ny 230 6} \
+    {rpy_ py2 py 38 2} {rc2_ py c2 162 4} [list rd1 - - [seg_length 162 4] 1]]]
+# the 2 um resistors, rg in 2 segments for the constant-gm cell and rtr in
+# 4 for the conveyor reference line
 set res_spine(rd2) -1.7
 set res_spine(rd3) 1.7
-set xb [res_group [expr {$xa + 4.2}] $ybot 2 {{rd2 - - 21.8 1} {rg_ cgr vss 21.8 2}
-                                               {rtr_ trs vss 19.125 8} {rd3 - - 19.125 1}}]
+set xb [res_group [expr {$xa + 4.2}] $ybot 2 [list [list rd2 - - [seg_length 43.6 2] 1] \
+    {rg_ cgr vss 43.6 2} {rtr_ trs vss 153 4} [list rd3 - - [seg_length 153 4] 1]]]
 set xmax [expr {$xb + 2.5}]
-set yb [expr {$ybot + 23 + 1.2}]
+set yb [expr {$ybot + [seg_length 162 4] + 1.2}]
 
-# iref mirror, every device in two halves about mnd, so that the outputs
-# share the reference's centroid
+# iref mirror, one row about the reference; every device keeps the
+# schematic's finger width, because the kit's narrow-width shift moves the
+# ratios by several percent when a device is split into narrower fingers
 set yb [unit_row $yb vss {
-    {na0 n 2 1 1 - - -} {mnpa n 1.75 1 1 iref vb2 vss} {mrefa n 2 1 1 iref iref vss}
-    {msya n 2 1 1 iref ny vss} {mnc2a n 1.4 1 1 iref vbc2 vss}
-    {mnd n 1 2.85 1 iref vbdac vss}
-    {mnc2b n 1.4 1 1 iref vbc2 vss} {msyb n 2 1 1 iref ny vss}
-    {mrefb n 2 1 1 iref iref vss} {mnpb n 1.75 1 1 iref vb2 vss} {na1 n 2 1 1 - - -}}]
+    {na0 n 2.8 1 1 - - -} {mnc2 n 2.8 1 1 iref vbc2 vss} {mnp n 3.5 1 1 iref vb2 vss}
+    {mref n 4 1 1 iref iref vss} {msy n 4 1 1 iref ny vss}
+    {mnd n 1 2.85 1 iref vbdac vss} {na1 n 1 2.85 1 - - -}}]
 
 # constant-gm core, mg1 (a) and mg2 (b) in units of two 6 um fingers, three
 # rows of b b a b b b b a b b, so that both sit on the array's centre
@@ -213,18 +218,14 @@ set ytop_n [expr {$yb + 1.2}]
 # pmos rows in one vdd well
 set yp0 [expr {$ytop_n + 3.5}]
 set yb [expr {$yp0 + 0.8}]
-# vb2 mirror, halves about mst
+# vb2 mirror and constant-gm mirror, each about its diode, whole fingers as above
 set yb [unit_row $yb vdd {
-    {pa0 p 5 1 1 - - -} {mpc2a p 7 1 1 vb2 py2 vdd} {mprefa p 5 1 1 vb2 vb2 vdd}
-    {mpta p 5 1 1 vb2 vbt vdd} {mpc1a p 2.5 1 1 vb2 vbc1 vdd}
-    {mst p 1 4 1 vb2 st vdd}
-    {mpc1b p 2.5 1 1 vb2 vbc1 vdd} {mptb p 5 1 1 vb2 vbt vdd}
-    {mprefb p 5 1 1 vb2 vb2 vdd} {mpc2b p 7 1 1 vb2 py2 vdd} {pa1 p 5 1 1 - - -}}]
-# constant-gm mirror, mg3 mg5 mg4 in halves about the row's centre
+    {pa0 p 5 1 1 - - -} {mpc1 p 5 1 1 vb2 vbc1 vdd} {mpt p 10 1 1 vb2 vbt vdd}
+    {mpref p 10 1 1 vb2 vb2 vdd} {mpc2 p 14 1 1 vb2 py2 vdd}
+    {mst p 1 4 1 vb2 st vdd} {pa1 p 1 4 1 - - -}}]
 set yb [unit_row [expr {$yb + 0.6}] vdd {
-    {pg0 p 5 4 1 - - -} {mg3a p 5 4 1 vbfp vbfp vdd} {mg5a p 5 4 1 vbfp vbfn vdd}
-    {mg4a p 5 4 1 vbfg cgn vdd} {mg4b p 5 4 1 vbfg cgn vdd}
-    {mg5b p 5 4 1 vbfp vbfn vdd} {mg3b p 5 4 1 vbfp vbfp vdd} {pg1 p 5 4 1 - - -}}]
+    {pg0 p 10 4 1 - - -} {mg5 p 10 4 1 vbfp vbfn vdd} {mg3 p 10 4 1 vbfp vbfp vdd}
+    {mg4 p 10 4 1 vbfg cgn vdd} {pg1 p 10 4 1 - - -}}]
 # vbc2 diode
 set yb [unit_row [expr {$yb + 0.6}] vdd {
     {pc0 p 10 0.5 1 - - -} {mc2 p 10 0.5 1 vbc2 vbc2 c2} {pc1 p 10 0.5 1 - - -}}]
