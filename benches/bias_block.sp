@@ -1,9 +1,9 @@
-bias_block: supply current of the bias block and its line currents, 10 uA of IREF, lines loaded by the gates they drive
+bias_block: fcs_fast tail current from the constant-gm line, 10 uA of IREF, every line loaded by what it drives
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vsense vdd vddb 0
-xdut vddb vss iref y vb2 vbc1 vbc2 vbfn vbfp vbfp vbt vbdac bias
+vsense vss vssb 0
+xdut vdd vssb iref y vb2 vbc1 vbc2 vbfn vbfp vbfp vbt vbdac bias
 
 * reference current and y as in the core benches
 iref vdd iref 10u
@@ -11,13 +11,23 @@ riref vdd iref 10meg
 vy ysrc 0 {yv}
 ry ysrc y 1k
 
-* loads: the tails and diodes on each line, drains held near their operating points
+* fcs_fast's devices on vbfn and vbfp, both inputs at y and bp/bn held at
+* their level; the pmos tail has a supply of its own to read its current
+vfast vdd vddf 0
+xftp tp vbfp vddf vddf sg13_hv_pmos w=120u l=4u ng=12 m=1
+xfp1 bp yf tp tp sg13_hv_pmos w=72u l=0.45u ng=18 m=1
+xfp2 bn yf tp tp sg13_hv_pmos w=72u l=0.45u ng=18 m=1
+xfn1 bp yf tn vss sg13_hv_nmos w=54u l=0.45u ng=18 m=1
+xfn2 bn yf tn vss sg13_hv_nmos w=54u l=0.45u ng=18 m=1
+xftn tn vbfn vss vss sg13_hv_nmos w=96u l=8u ng=12 m=1
+vyf yf 0 {yv}
+vbp bp 0 1.5
+vbn bn 0 1.5
+
+* the other lines: a fcs_gain pmos tail on vb2, the conveyor's mmid on vbt, the
+* dac reference on vbdac and a cascode pair on each of vbc1 and vbc2
 xltg tg vb2 vdd vdd sg13_hv_pmos w=28u l=1u ng=4 m=1
 vltg tg 0 2.6
-xlfp fp vbfp vdd vdd sg13_hv_pmos w=120u l=4u ng=12 m=1
-vlfp fp 0 2.3
-xlfn fn vbfn vss vss sg13_hv_nmos w=96u l=8u ng=12 m=1
-vlfn fn 0 0.7
 xlmid gpr vbt gnr vss sg13_hv_nmos w=34u l=2u ng=17 m=1
 vlgpr gpr 0 1.6
 vlgnr gnr 0 0.5
@@ -33,13 +43,10 @@ vls2 s2 0 2.2
 .control
 set num_threads=1
 op
-let supply_ua = -i(vsense) * 1e6
-let iref_ua = 10
-let bias_ua = supply_ua + iref_ua
-let vb2_gain = -i(vltg) / (2.8 * 10u)
-let vbf_tail_ua = -i(vlfp) * 1e6
-let vbfn_tail_ua = i(vlfn) * 1e6
-print bias_ua vb2_gain vbf_tail_ua vbfn_tail_ua
-print v(vb2) v(vbc1) v(vbc2) v(vbfn) v(vbfp) v(vbt) v(vbdac) v(iref) v(xdut.cgr)
+let vbf_tail_ua = i(vfast) * 1e6
+let vb2_gain = i(vltg) / (2.8 * 10u)
+* everything the block draws, iref included, leaves at its vss pin
+let bias_ua = -i(vsense) * 1e6
+print vbf_tail_ua vb2_gain bias_ua
 .endc
 .end

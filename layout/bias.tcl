@@ -12,20 +12,20 @@ set pitch 0.7   ;# gate lines and tracks
 # terminals on the row's supply drop on metal1 to a rail under the tracks.
 # items {inst type wf l nf gate drain source}, a dummy has "-" for its nets
 set rows {}
+set xmax 0.0
 proc unit_row {yb supply items} {
     set gates {}
     set tracks {}
     set hmax 0.0
     foreach it $items {
         lassign $it inst type wf l nf g d s
+        set hmax [expr {max($hmax, $wf)}]
         if {$g eq "-"} continue
         if {$g ni $gates} {lappend gates $g}
         foreach n [list $d $s] {
             if {$n ne $supply && $n ni $tracks} {lappend tracks $n}
         }
-        set hmax [expr {max($hmax, $wf)}]
     }
-    foreach it $items {set hmax [expr {max($hmax, [lindex $it 2])}]}
     set rail [expr {$yb + 0.3}]
     set dbot [expr {$rail + 1.55 + $::pitch * ([llength $tracks] - 1)}]
     set dtop [expr {$dbot + $hmax}]
@@ -40,7 +40,6 @@ proc unit_row {yb supply items} {
     set ::xmax [expr {max($::xmax, $x - $::gap)}]
     return [expr {$dtop + 0.55 + $::pitch * ([llength $gates] - 1) + 0.19}]
 }
-set xmax 0.0
 
 # metal4 trunk of a net in the channel, and the heights it reaches
 proc reach {net y} {
