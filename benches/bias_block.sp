@@ -12,7 +12,7 @@ vy ysrc 0 {yv}
 ry ysrc y 1k
 
 * fcs_fast's devices on vbfn and vbfp, both inputs at y and bp/bn held at
-* their level; the pmos tail has a supply of its own to read its current
+* their level. the pmos tail has a supply of its own, which reads its current
 vfast vdd vddf 0
 xftp tp vbfp vddf vddf sg13_hv_pmos w=120u l=4u ng=12 m=1
 xfp1 bp yf tp tp sg13_hv_pmos w=72u l=0.45u ng=18 m=1
@@ -24,8 +24,8 @@ vyf yf 0 {yv}
 vbp bp 0 1.5
 vbn bn 0 1.5
 
-* the other lines: a fcs_gain pmos tail on vb2, the conveyor's mmid on vbt, the
-* dac reference on vbdac and a cascode pair on each of vbc1 and vbc2
+* the other lines with a fcs_gain pmos tail on vb2, the conveyor's mmid on vbt,
+* the dac reference on vbdac and a cascode pair on each of vbc1 and vbc2
 xltg tg vb2 vdd vdd sg13_hv_pmos w=28u l=1u ng=4 m=1
 vltg tg 0 2.6
 xlmid gpr vbt gnr vss sg13_hv_nmos w=34u l=2u ng=17 m=1

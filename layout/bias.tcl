@@ -7,8 +7,8 @@ set xrow 2.6    ;# first diffusion of every row
 set gap 1.0     ;# diffusion to diffusion in a row
 set pitch 0.7   ;# gate lines and tracks
 
-# rows of units with their gates at the top: the gate lines run above on
-# metal2, the drains and sources drop on metal2 to metal3 tracks below, and
+# rows of units with their gates at the top. the gate lines run above on
+# metal2, drains and sources drop on metal2 to metal3 tracks below, and
 # terminals on the row's supply drop on metal1 to a rail under the tracks.
 # items {inst type wf l nf gate drain source}, a dummy has "-" for its nets
 set rows {}
@@ -126,7 +126,7 @@ proc wire_res {res ytracks yring} {
     set yh1 [expr {$ybot + $l + 0.24}]
     set hw [expr {$w / 2.0 - 0.1}]
     if {$a eq "-"} {
-        # dummy: both heads to the substrate ring through a metal1 spine beside it
+        # dummy heads to the substrate ring, the top one by a metal1 spine beside it
         set x [lindex $segs 0]
         set sx [expr {$x + $::res_spine($name)}]
         vwire m1 $x $yring $yh0 0.4
@@ -168,13 +168,14 @@ foreach n $rtracks {
 set ybot [expr {$yr0 + 1.2 + $pitch * ([llength $rtracks] - 1) + 1.0}]
 
 # the long cascode-bias resistors of 1 um in one group, rc1 in 6
-# segments, rpy in 2, rc2 in 4, a dummy at each end
+# segments, rpy in 2, rc2 in 4, with a dummy at each end so that every
+# segment has a like neighbour on both sides
 set res_spine(rd0) -1.2
 set res_spine(rd1) 1.2
 set xa [res_group 2.6 $ybot 1 [list [list rd0 - - [seg_length 230 6] 1] {rc1_ c1 ny 230 6} \
     {rpy_ py2 py 38 2} {rc2_ py c2 162 4} [list rd1 - - [seg_length 162 4] 1]]]
 # the 2 um resistors, rg in 2 segments for the constant-gm cell and rtr in
-# 4 for the conveyor reference line
+# 4 for the conveyor reference line, dummies as above
 set res_spine(rd2) -1.7
 set res_spine(rd3) 1.7
 set xb [res_group [expr {$xa + 4.2}] $ybot 2 [list [list rd2 - - [seg_length 43.6 2] 1] \
