@@ -2,18 +2,21 @@ source [file join [file dirname [info script]] draw.tcl]
 set ::top bias
 load bias -silent
 
-set x0 0.6      ;# left edge of every ring
-set xrow 2.6    ;# first diffusion of every row
+set x0 0.6      ;# left edge of the left column's rings
 set gap 1.0     ;# diffusion to diffusion in a row
 set pitch 0.7   ;# gate lines and tracks
+set xrow(l) 2.6
+set xmax(l) 0.0
+set xmax(r) 0.0
 
 # rows of units with their gates at the top. the gate lines run above on
 # metal2, drains and sources drop on metal2 to metal3 tracks below, and
 # terminals on the row's supply drop on metal1 to a rail under the tracks.
-# items {inst type wf l nf gate drain source}, a dummy has "-" for its nets
+# rows of the left column wire to the channel on their right, rows of the
+# right column to it on their left. items {inst type wf l nf gate drain
+# source}, a dummy has "-" for its nets
 set rows {}
-set xmax 0.0
-proc unit_row {yb supply items} {
+proc unit_row {side yb supply items} {
     set gates {}
     set tracks {}
     set hmax 0.0
@@ -29,25 +32,53 @@ proc unit_row {yb supply items} {
     set rail [expr {$yb + 0.3}]
     set dbot [expr {$rail + 1.55 + $::pitch * ([llength $tracks] - 1)}]
     set dtop [expr {$dbot + $hmax}]
-    set x $::xrow
+    set x $::xrow($side)
     foreach it $items {
         lassign $it inst type wf l nf
         set half [expr {($nf * $l + ($nf - 1) * $::sd_gap + 0.68) / 2.0}]
         mos $inst $type $wf $l $nf [expr {$x + $half}] [expr {$dtop - $wf / 2.0 + $::shift}] t
         set x [expr {$x + 2 * $half + $::gap}]
     }
-    lappend ::rows [list $items $supply $gates $tracks $rail $dbot $dtop]
-    set ::xmax [expr {max($::xmax, $x - $::gap)}]
+    lappend ::rows [list $side $items $supply $gates $tracks $rail $dbot $dtop]
+    set ::xmax($side) [expr {max($::xmax($side), $x - $::gap)}]
     return [expr {$dtop + 0.55 + $::pitch * ([llength $gates] - 1) + 0.19}]
 }
 
-# metal4 trunk of a net in the channel, and the heights it reaches
-proc reach {net y} {
+# via stack with its landings drawn along the wire, so that stacks on
+# neighbouring wires keep their spacing
+proc hstack {x y a b} {
+    for {set m $a} {$m < $b} {incr m} {
+        rect via$m [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        if {$m > $a} {
+            rect m$m [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+        }
+    }
+}
+
+# a wire on metal2 or metal3 from the devices at x to the net's metal4 trunk.
+# from the right column it climbs to metal5 past the last trunk and crosses
+# the channel there, clear of the left column's wires
+proc link {side net y x layer} {
+    set w [expr {$layer == 2 ? 0.3 : 0.4}]
+    if {$side eq "l"} {
+        hwire m$layer $y $x $::trunk($net) $w
+        vias $::trunk($net) $y $layer 4
+    } else {
+        hwire m$layer $y $::xstack $x $w
+        hstack $::xstack $y $layer 5
+        hwire m5 $y $::trunk($net) $::xstack 0.4
+        vias $::trunk($net) $y 4 5
+    }
     lappend ::reach($net) $y
 }
 
+# the far end of a wire, seen from the channel
+proc far {side xs} {
+    expr {$side eq "l" ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}
+}
+
 proc wire_row {row x1 x2} {
-    lassign $row items supply gates tracks rail dbot dtop
+    lassign $row side items supply gates tracks rail dbot dtop
     # the rail is a tie strip as well, for the latch-up distance
     set kind [expr {$supply eq "vss" ? "p" : "n"}]
     rect hv${kind}sd $x1 [expr {$rail - 0.18}] $x2 [expr {$rail + 0.18}]
@@ -65,7 +96,7 @@ proc wire_row {row x1 x2} {
         foreach gx $::gx($inst) {
             rect m1 [expr {$gx - 0.15}] [expr {$dtop + 0.14}] [expr {$gx + 0.15}] [expr {$yg + 0.19}]
             vias $gx $yg 1 2
-            lappend left(g,$g) $gx
+            lappend ends(g,$g) $gx
         }
         for {set i 0} {$i <= $nf} {incr i} {
             set n [expr {$i % 2 ? $s : $d}]
@@ -76,21 +107,15 @@ proc wire_row {row x1 x2} {
                 set yt [expr {$dbot - 0.75 - $::pitch * [lsearch $tracks $n]}]
                 vwire m2 $sx $yt [expr {$::dbot($inst) + 0.3}] 0.3
                 vias $sx $yt 2 3
-                lappend left(t,$n) $sx
+                lappend ends(t,$n) $sx
             }
         }
     }
     foreach g $gates {
-        set yg [expr {$gl + $::pitch * [lsearch $gates $g]}]
-        hwire m2 $yg [tcl::mathfunc::min {*}$left(g,$g)] $::trunk($g) 0.3
-        vias $::trunk($g) $yg 2 4
-        reach $g $yg
+        link $side $g [expr {$gl + $::pitch * [lsearch $gates $g]}] [far $side $ends(g,$g)] 2
     }
     foreach n $tracks {
-        set yt [expr {$dbot - 0.75 - $::pitch * [lsearch $tracks $n]}]
-        hwire m3 $yt [tcl::mathfunc::min {*}$left(t,$n)] $::trunk($n)
-        vias $::trunk($n) $yt 3 4
-        reach $n $yt
+        link $side $n [expr {$dbot - 0.75 - $::pitch * [lsearch $tracks $n]}] [far $side $ends(t,$n)] 3
     }
 }
 
@@ -147,17 +172,68 @@ proc wire_res {res ytracks yring} {
             set yt [dict get $ytracks $n]
             vwire m2 $x $yt $yh0 0.3
             vias $x $yt 2 3
-            lappend ::res_left($n) $x
+            lappend ::res_ends($n) $x
         }
     }
 }
 
+# left column, nmos rows in one substrate ring
+set yr0 0.6
+set yb [expr {$yr0 + 0.8}]
+
+# iref mirror about the reference, and beside it the cascode replicas, the
+# constant-gm diode and the start-up. every device keeps the schematic's
+# finger width, because the kit's narrow-width shift moves a mirror ratio by
+# several percent when a device is split into narrower fingers
+set yb [unit_row l $yb vss {
+    {na0 n 2.8 1 1 - - -} {mnc2 n 2.8 1 1 iref vbc2 vss} {mnp n 3.5 1 1 iref vb2 vss}
+    {mref n 4 1 1 iref iref vss} {msy n 4 1 1 iref ny vss}
+    {mnd n 1 2.85 1 iref vbdac vss} {na1 n 1 2.85 1 - - -}
+    {nm0 n 5 0.5 1 - - -} {mc1 n 5 0.5 1 vbc1 vbc1 c1} {mny n 10 0.5 1 y vdd ny}
+    {mgn n 8 8 1 vbfn vbfn vss} {mss n 6 2.7 1 cgn st vss} {msu n 1 1 1 st vbfp vss}
+    {nm1 n 1 1 1 - - -}}]
+
+# constant-gm core, mg1 (a) and mg2 (b) in units of two 6 um fingers, six
+# rows of b b a b b, so that both sit on the array's centre
+set k 0
+foreach r {0 1 2 3 4 5} {
+    set items [list [list ng$r.0 n 6 2.7 1 - - -]]
+    foreach u {b b a b b} {
+        if {$u eq "a"} {
+            lappend items [list mg1_$k n 6 2.7 2 cgn cgn vss]
+        } else {
+            lappend items [list mg2_$k n 6 2.7 2 cgn vbfp cgr]
+        }
+        incr k
+    }
+    lappend items [list ng$r.1 n 6 2.7 1 - - -]
+    set yb [unit_row l [expr {$yb + 0.6}] vss $items]
+}
+
+# conveyor reference line
+set yb [unit_row l [expr {$yb + 0.6}] vss {
+    {nt0 n 2 2 1 - - -} {mtm n 2 2 2 vbt vbt tr} {mtr n 19.5 6 4 tr tr trs} {nt1 n 19.5 6 1 - - -}}]
+set ytop_n [expr {$yb + 1.2}]
+
+# mpy in a well of its own on py2
+set yq0 [expr {$ytop_n + 3.5}]
+set yb [unit_row l [expr {$yq0 + 0.8}] py2 {
+    {pq0 p 10 0.5 1 - - -} {mpy p 10 0.5 1 y vss py} {pq1 p 10 0.5 1 - - -}}]
+set ytop_q [expr {$yb + 1.2}]
+
 # channel, one metal4 trunk a net
 set nets {vss vdd iref y vb2 vbc1 vbc2 vbfn vbfp vbfg vbt vbdac
           c1 ny py2 py c2 cgn cgr st tr trs}
+set tx [expr {$xmax(l) + 2.0 + 1.6}]
+foreach n $nets {
+    set trunk($n) $tx
+    set tx [expr {$tx + 0.8}]
+}
+set xstack [expr {$tx + 0.2}]
+set xr0 [expr {$xstack + 1.6}]
+set xrow(r) [expr {$xr0 + 2.0}]
 
-# substrate ring: resistors at the bottom, nmos rows above
-set yr0 0.6
+# right column, resistors in a substrate ring of their own
 set rtracks {c1 ny py2 py c2 cgr trs}
 set ytracks {}
 set k 0
@@ -172,7 +248,7 @@ set ybot [expr {$yr0 + 1.2 + $pitch * ([llength $rtracks] - 1) + 1.0}]
 # segment has a like neighbour on both sides
 set res_spine(rd0) -1.2
 set res_spine(rd1) 1.2
-set xa [res_group 2.6 $ybot 1 [list [list rd0 - - [seg_length 230 6] 1] {rc1_ c1 ny 230 6} \
+set xa [res_group $xrow(r) $ybot 1 [list [list rd0 - - [seg_length 230 6] 1] {rc1_ c1 ny 230 6} \
     {rpy_ py2 py 38 2} {rc2_ py c2 162 4} [list rd1 - - [seg_length 162 4] 1]]]
 # the 2 um resistors, rg in 2 segments for the constant-gm cell and rtr in
 # 4 for the conveyor reference line, dummies as above
@@ -180,112 +256,63 @@ set res_spine(rd2) -1.7
 set res_spine(rd3) 1.7
 set xb [res_group [expr {$xa + 4.2}] $ybot 2 [list [list rd2 - - [seg_length 43.6 2] 1] \
     {rg_ cgr vss 43.6 2} {rtr_ trs vss 153 4} [list rd3 - - [seg_length 153 4] 1]]]
-set xmax [expr {$xb + 2.5}]
-set yb [expr {$ybot + [seg_length 162 4] + 1.2}]
+set xmax(r) [expr {$xb + 2.5}]
+set ytop_s [expr {$ybot + [seg_length 162 4] + 1.2}]
 
-# iref mirror, one row about the reference; every device keeps the
-# schematic's finger width, because the kit's narrow-width shift moves the
-# ratios by several percent when a device is split into narrower fingers
-set yb [unit_row $yb vss {
-    {na0 n 2.8 1 1 - - -} {mnc2 n 2.8 1 1 iref vbc2 vss} {mnp n 3.5 1 1 iref vb2 vss}
-    {mref n 4 1 1 iref iref vss} {msy n 4 1 1 iref ny vss}
-    {mnd n 1 2.85 1 iref vbdac vss} {na1 n 1 2.85 1 - - -}}]
-
-# constant-gm core, mg1 (a) and mg2 (b) in units of two 6 um fingers, three
-# rows of b b a b b b b a b b, so that both sit on the array's centre
-set k 0
-foreach r {0 1 2} {
-    set items [list [list ng$r.0 n 6 2.7 1 - - -]]
-    foreach u {b b a b b b b a b b} {
-        if {$u eq "a"} {
-            lappend items [list mg1_$k n 6 2.7 2 cgn cgn vss]
-        } else {
-            lappend items [list mg2_$k n 6 2.7 2 cgn vbfp cgr]
-        }
-        incr k
-    }
-    lappend items [list ng$r.1 n 6 2.7 1 - - -]
-    set yb [unit_row [expr {$yb + 0.6}] vss $items]
-}
-
-# cascode replicas, constant-gm diode and start-up, conveyor reference line
-set yb [unit_row [expr {$yb + 0.6}] vss {
-    {nm0 n 5 0.5 1 - - -} {mc1 n 5 0.5 1 vbc1 vbc1 c1} {mny n 10 0.5 1 y vdd ny}
-    {mgn n 8 8 1 vbfn vbfn vss} {mss n 6 2.7 1 cgn st vss} {msu n 1 1 1 st vbfp vss}
-    {mtm n 2 2 2 vbt vbt tr} {mtr n 19.5 6 4 tr tr trs} {nm1 n 19.5 6 1 - - -}}]
-set ytop_n [expr {$yb + 1.2}]
-
-# pmos rows in one vdd well
-set yp0 [expr {$ytop_n + 3.5}]
-set yb [expr {$yp0 + 0.8}]
-# vb2 mirror and constant-gm mirror, each about its diode, whole fingers as above
-set yb [unit_row $yb vdd {
+# pmos rows in one vdd well: the vb2 mirror about its diode, the vbc2 diode,
+# the constant-gm mirror about its diode, whole fingers as above
+set yp0 [expr {$ytop_s + 3.5}]
+set yb [unit_row r [expr {$yp0 + 0.8}] vdd {
     {pa0 p 5 1 1 - - -} {mpc1 p 5 1 1 vb2 vbc1 vdd} {mpt p 10 1 1 vb2 vbt vdd}
     {mpref p 10 1 1 vb2 vb2 vdd} {mpc2 p 14 1 1 vb2 py2 vdd}
-    {mst p 1 4 1 vb2 st vdd} {pa1 p 1 4 1 - - -}}]
-set yb [unit_row [expr {$yb + 0.6}] vdd {
+    {mst p 1 4 1 vb2 st vdd} {pa1 p 1 4 1 - - -}
+    {pc0 p 10 0.5 1 - - -} {mc2 p 10 0.5 1 vbc2 vbc2 c2} {pc1 p 10 0.5 1 - - -}
     {pg0 p 10 4 1 - - -} {mg5 p 10 4 1 vbfp vbfn vdd} {mg3 p 10 4 1 vbfp vbfp vdd}
     {mg4 p 10 4 1 vbfg cgn vdd} {pg1 p 10 4 1 - - -}}]
-# vbc2 diode
-set yb [unit_row [expr {$yb + 0.6}] vdd {
-    {pc0 p 10 0.5 1 - - -} {mc2 p 10 0.5 1 vbc2 vbc2 c2} {pc1 p 10 0.5 1 - - -}}]
-# dac diode, 32 fingers of 1 um in four rows
-foreach r {0 1 2 3} {
-    set yb [unit_row [expr {$yb + 0.6}] vdd [list \
-        [list pd$r.0 p 1 8 1 - - -] [list mpd_$r p 1 8 8 vbdac vbdac vdd] [list pd$r.1 p 1 8 1 - - -]]]
+# dac diode, 32 fingers of 1 um in eight rows
+foreach r {0 1 2 3 4 5 6 7} {
+    set yb [unit_row r [expr {$yb + 0.6}] vdd [list \
+        [list pd$r.0 p 1 8 1 - - -] [list mpd_$r p 1 8 4 vbdac vbdac vdd] [list pd$r.1 p 1 8 1 - - -]]]
 }
 set ytop_p [expr {$yb + 1.2}]
 
-# mpy in a well of its own on py2
-set yq0 [expr {$ytop_p + 3.5}]
-set yb [unit_row [expr {$yq0 + 0.8}] py2 {
-    {pq0 p 10 0.5 1 - - -} {mpy p 10 0.5 1 y vss py} {pq1 p 10 0.5 1 - - -}}]
-set qring [list $x0 $yq0 [expr {$::sd(pq1,1) + 2.0}] [expr {$yb + 1.2}]]
-
-# rings as wide as the widest row, trunks past them
-set nring [list $x0 $yr0 [expr {$xmax + 2.0}] $ytop_n]
-set pring [list $x0 $yp0 [expr {$xmax + 2.0}] $ytop_p]
-set tx [expr {[lindex $nring 2] + 1.6}]
-foreach n $nets {
-    set trunk($n) $tx
-    set tx [expr {$tx + 1.0}]
+# rings, each tied to its net's trunk at a bottom corner by the channel
+set xr2 [expr {$xmax(r) + 2.0}]
+set nring [list $x0 $yr0 [expr {$xmax(l) + 2.0}] $ytop_n]
+set qring [list $x0 $yq0 [expr {$::sd(pq1,1) + 2.0}] $ytop_q]
+set sring [list $xr0 $yr0 $xr2 $ytop_s]
+set pring [list $xr0 $yp0 $xr2 $ytop_p]
+foreach r [list $nring $sring] {
+    ring p {*}$r
 }
-
-# rings, and each ring to its net's trunk
-ring p {*}$nring
-foreach r [list $pring $qring] {
+foreach r [list $qring $pring] {
     lassign $r a b c d
     rect nwell $a $b $c $d
     ring n $a $b $c $d
 }
-foreach {r n} [list $nring vss $pring vdd $qring py2] {
-    set yy [expr {[lindex $r 1] + 0.18}]
-    set xx [expr {[lindex $r 2] - 0.18}]
+foreach {r n col} [list $nring vss l $qring py2 l $sring vss r $pring vdd r] {
+    lassign $r a b c d
+    set yy [expr {$b + 0.18}]
+    set xx [expr {$col eq "l" ? $c - 0.18 : $a + 0.18}]
     vias $xx $yy 1 3
-    hwire m3 $yy $xx $trunk($n)
-    vias $trunk($n) $yy 3 4
-    reach $n $yy
+    link $col $n $yy $xx 3
 }
 
 # rows, rails from ring to ring
 foreach row $rows {
-    set supply [lindex $row 1]
-    set ring [expr {$supply eq "vss" ? $nring : ($supply eq "vdd" ? $pring : $qring)}]
+    set supply [lindex $row 2]
+    set ring [dict get [list vss $nring py2 $qring vdd $pring] $supply]
     wire_row $row [expr {[lindex $ring 0] + 0.2}] [expr {[lindex $ring 2] - 0.2}]
 }
 
 # resistors, tracks under them
-set yring [expr {$yr0 + 0.2}]
-foreach res $resistors {wire_res $res $ytracks $yring}
+foreach res $resistors {wire_res $res $ytracks [expr {$yr0 + 0.2}]}
 foreach n $rtracks {
-    set yt [dict get $ytracks $n]
-    hwire m3 $yt [tcl::mathfunc::min {*}$res_left($n)] $trunk($n)
-    vias $trunk($n) $yt 3 4
-    reach $n $yt
+    link r $n [dict get $ytracks $n] [far r $res_ends($n)] 3
 }
 
 # trunks and ports
-set ytop [expr {[lindex $qring 3] + 1.0}]
+set ytop [expr {max($ytop_q, $ytop_p) + 1.0}]
 foreach n $nets {
     set ylo [tcl::mathfunc::min {*}$reach($n)]
     set yhi [tcl::mathfunc::max {*}$reach($n)]
