@@ -1,4 +1,5 @@
 bias_block: fcs_fast tail current from the constant-gm line, 10 uA of IREF, every line loaded by what it drives
+.include $ROOT/build/netlist/fcs_fast.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -11,15 +12,10 @@ riref vdd iref 10meg
 vy ysrc 0 {yv}
 ry ysrc y 1k
 
-* fcs_fast's devices on vbfn and vbfp, both inputs at y and bp/bn held at
-* their level. the pmos tail has a supply of its own, which reads its current
+* fcs_fast on vbfn and vbfp, both inputs at y and bp/bn held at their level.
+* its supply pin carries its pmos tail current alone
 vfast vdd vddf 0
-xftp tp vbfp vddf vddf sg13_hv_pmos w=120u l=4u ng=12 m=1
-xfp1 bp yf tp tp sg13_hv_pmos w=72u l=0.45u ng=18 m=1
-xfp2 bn yf tp tp sg13_hv_pmos w=72u l=0.45u ng=18 m=1
-xfn1 bp yf tn vss sg13_hv_nmos w=54u l=0.45u ng=18 m=1
-xfn2 bn yf tn vss sg13_hv_nmos w=54u l=0.45u ng=18 m=1
-xftn tn vbfn vss vss sg13_hv_nmos w=96u l=8u ng=12 m=1
+xfast vddf vss yf yf bp bn vbfn vbfp fcs_fast
 vyf yf 0 {yv}
 vbp bp 0 1.5
 vbn bn 0 1.5

@@ -194,11 +194,13 @@ set yb [unit_row l $yb vss {
     {nm1 n 1 1 1 - - -}}]
 
 # constant-gm core, mg1 (a) and mg2 (b) in units of two 6 um fingers, six
-# rows of b b a b b, so that both sit on the array's centre
+# rows with one a each, placed point-symmetric about the array's centre so
+# that both devices share it
 set k 0
-foreach r {0 1 2 3 4 5} {
+set r 0
+foreach pattern {{b a b b b} {b b b a b} {b b a b b} {b b a b b} {b a b b b} {b b b a b}} {
     set items [list [list ng$r.0 n 6 2.7 1 - - -]]
-    foreach u {b b a b b} {
+    foreach u $pattern {
         if {$u eq "a"} {
             lappend items [list mg1_$k n 6 2.7 2 cgn cgn vss]
         } else {
@@ -208,18 +210,13 @@ foreach r {0 1 2 3 4 5} {
     }
     lappend items [list ng$r.1 n 6 2.7 1 - - -]
     set yb [unit_row l [expr {$yb + 0.6}] vss $items]
+    incr r
 }
 
 # conveyor reference line
 set yb [unit_row l [expr {$yb + 0.6}] vss {
     {nt0 n 2 2 1 - - -} {mtm n 2 2 2 vbt vbt tr} {mtr n 19.5 6 4 tr tr trs} {nt1 n 19.5 6 1 - - -}}]
 set ytop_n [expr {$yb + 1.2}]
-
-# mpy in a well of its own on py2
-set yq0 [expr {$ytop_n + 3.5}]
-set yb [unit_row l [expr {$yq0 + 0.8}] py2 {
-    {pq0 p 10 0.5 1 - - -} {mpy p 10 0.5 1 y vss py} {pq1 p 10 0.5 1 - - -}}]
-set ytop_q [expr {$yb + 1.2}]
 
 # channel, one metal4 trunk a net
 set nets {vss vdd iref y vb2 vbc1 vbc2 vbfn vbfp vbfg vbt vbdac
@@ -256,8 +253,18 @@ set res_spine(rd2) -1.7
 set res_spine(rd3) 1.7
 set xb [res_group [expr {$xa + 4.2}] $ybot 2 [list [list rd2 - - [seg_length 43.6 2] 1] \
     {rg_ cgr vss 43.6 2} {rtr_ trs vss 153 4} [list rd3 - - [seg_length 153 4] 1]]]
-set xmax(r) [expr {$xb + 2.5}]
 set ytop_s [expr {$ybot + [seg_length 162 4] + 1.2}]
+
+# mpy in a well of its own on py2, beside the resistors and below their
+# shortest heads, so that its wires cross the group over the bodies alone
+set xq0 [expr {$xb + 3.0}]
+set yq0 [expr {$ybot + 1.0}]
+set xrow(r) [expr {$xq0 + 2.0}]
+set yb [unit_row r [expr {$yq0 + 0.8}] py2 {
+    {pq0 p 10 0.5 1 - - -} {mpy p 10 0.5 1 y vss py} {pq1 p 10 0.5 1 - - -}}]
+set qring [list $xq0 $yq0 [expr {$::sd(pq1,1) + 2.0}] [expr {$yb + 1.2}]]
+set xmax(r) [expr {[lindex $qring 2] + 2.5}]
+set xrow(r) [expr {$xr0 + 2.0}]
 
 # pmos rows in one vdd well: the vb2 mirror about its diode, the vbc2 diode,
 # the constant-gm mirror about its diode, whole fingers as above
@@ -279,7 +286,6 @@ set ytop_p [expr {$yb + 1.2}]
 # rings, each tied to its net's trunk at a bottom corner by the channel
 set xr2 [expr {$xmax(r) + 2.0}]
 set nring [list $x0 $yr0 [expr {$xmax(l) + 2.0}] $ytop_n]
-set qring [list $x0 $yq0 [expr {$::sd(pq1,1) + 2.0}] $ytop_q]
 set sring [list $xr0 $yr0 $xr2 $ytop_s]
 set pring [list $xr0 $yp0 $xr2 $ytop_p]
 foreach r [list $nring $sring] {
@@ -290,7 +296,7 @@ foreach r [list $qring $pring] {
     rect nwell $a $b $c $d
     ring n $a $b $c $d
 }
-foreach {r n col} [list $nring vss l $qring py2 l $sring vss r $pring vdd r] {
+foreach {r n col} [list $nring vss l $qring py2 r $sring vss r $pring vdd r] {
     lassign $r a b c d
     set yy [expr {$b + 0.18}]
     set xx [expr {$col eq "l" ? $c - 0.18 : $a + 0.18}]
@@ -312,7 +318,7 @@ foreach n $rtracks {
 }
 
 # trunks and ports
-set ytop [expr {max($ytop_q, $ytop_p) + 1.0}]
+set ytop [expr {max($ytop_n, $ytop_p) + 1.0}]
 foreach n $nets {
     set ylo [tcl::mathfunc::min {*}$reach($n)]
     set yhi [tcl::mathfunc::max {*}$reach($n)]
