@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := fcs_gain fcs_fast follower_load fcs_convey convey_bias bias trimdac zclamp integrator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics layout rules sim test crossings clean
+.PHONY: all netlists schematics layout pex rules sim test crossings clean
 
 all: netlists
 
@@ -79,6 +79,17 @@ doc/layout/%.png: build/gds/%.gds layout/png.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/png.py $< $@
 
+# magic's extraction of the drawn cells (capacitance only), with parallel fingers merged, which is
+# what signoff/ccii.toml simulates
+PEX := $(DRAWN:%=build/pex/%.spice)
+
+pex: $(PEX)
+
+build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/pex.py
+	@mkdir -p $(@D)
+	signoff extract signoff/$*.toml $*
+	python3 layout/pex.py build/extracted/$*.spice $@
+
 # latch-up distance and wide-metal spacing, measured on every built cell
 rules: $(GDS)
 	$(PYTHON_EXE) layout/rules.py $(GDS)
@@ -101,7 +112,7 @@ sim: netlists
 # the sign-off configurations, every file in signoff/ but the included limits
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists layout rules
+test: netlists layout pex rules
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \

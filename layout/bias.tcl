@@ -44,16 +44,6 @@ proc unit_row {side yb supply items} {
     return [expr {$dtop + 0.55 + $::pitch * ([llength $gates] - 1) + 0.19}]
 }
 
-# via stack with its landings drawn along the wire, so that stacks on
-# neighbouring wires keep their spacing
-proc hstack {x y a b} {
-    for {set m $a} {$m < $b} {incr m} {
-        rect via$m [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-        if {$m > $a} {
-            rect m$m [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
-        }
-    }
-}
 
 # a wire on metal2 or metal3 from the devices at x to the net's metal4 trunk.
 # from the right column it climbs to metal5 past the last trunk and crosses
@@ -65,7 +55,7 @@ proc link {side net y x layer} {
         vias $::trunk($net) $y $layer 4
     } else {
         hwire m$layer $y $::xstack $x $w
-        hstack $::xstack $y $layer 5
+        vias $::xstack $y $layer 5 h
         hwire m5 $y $::trunk($net) $::xstack 0.4
         vias $::trunk($net) $y 4 5
     }

@@ -25,12 +25,14 @@ proc vwire {layer x y1 y2 {w 0.4}} {
 }
 
 # via stack from metal a up to metal b; the wires that meet there give the
-# 0.05 um end enclosure, a level passed through gets a landing
-proc vias {x y a b} {
+# 0.05 um end enclosure, a level passed through gets a landing drawn along a
+# vertical (v) or horizontal (h) wire
+proc vias {x y a b {along v}} {
+    lassign [expr {$along eq "v" ? {0.15 0.25} : {0.25 0.15}}] hx hy
     for {set m $a} {$m < $b} {incr m} {
         rect via$m [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         if {$m > $a} {
-            rect m$m [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+            rect m$m [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
         }
     }
 }
@@ -47,14 +49,15 @@ proc place {inst gencell x y params} {
 }
 
 # hv mos unit of nf fingers wf wide, gate contacts on side t or b only, so
-# that two devices of a row can take their gates to two lines. strips are
+# that two devices of a row can take their gates to two lines; extra holds
+# more generator parameters. strips are
 # indexed 0 .. nf, drains even; the gate line gl sits 0.55 um out, where its
 # via1 clears the strips' metal2
-proc mos {inst type wf l nf x y side} {
+proc mos {inst type wf l nf x y side {extra {}}} {
     set topc [expr {$side eq "t" ? 1 : 0}]
     set botc [expr {1 - $topc}]
-    place $inst sg13g2::sg13_hv_${type}mos $x $y [list w $wf l $l nf $nf \
-        topc $topc botc $botc conn_gates 1 guard 0 viagate 0]
+    place $inst sg13g2::sg13_hv_${type}mos $x $y [concat [list w $wf l $l nf $nf \
+        topc $topc botc $botc conn_gates 1 guard 0 viagate 0] $extra]
     set pitch [expr {$l + $::sd_gap}]
     for {set i 0} {$i <= $nf} {incr i} {
         set ::sd($inst,$i) [expr {$x + ($i - $nf / 2.0) * $pitch}]

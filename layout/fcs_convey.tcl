@@ -135,54 +135,51 @@ set yrp 357.5               ;# pmos tail resistors and cfp
 set ygnr [expr {[lindex $ntring 1] - 2.0}]  ;# gnr and gpr cross to their filters here
 set ygpr [expr {[lindex $ptring 3] + 2.0}]
 
-# nmos tails: mtn (a) and mrn (b), 3-finger 20 um units l = 6 at 2:1 in one
-# common-centroid group, each row symmetric about the axis; mtn gates below
-# towards cfn, mrn gates above towards the reference stack
-set k 0
-foreach y $ynt letters {abaababaaba aabaabaabaa abaababaaba} {
-    set kinds [list a [list mtn$k n 20 6 3 b] b [list mrn$k n 20 6 3 t]]
-    dummies [pattern $y nt$k $letters $kinds] [expr {[lindex $ntring 2] - $rw}]
-    track mtn$k d [expr {$y - 7}] 1.0
-    track mrn$k d [expr {$y - 3}] 1.0
-    track mtn$k s [expr {$y + 3}] 1.0 [expr {[colx -120.0 0] - 3}]
-    track mrn$k s [expr {$y + 7}] 1.0 [expr {[colx -120.0 1] - 3}]
-    vias $xtn [expr {$y - 7}] 3 4
-    vias $xdrn [expr {$y - 3}] 3 4
-    lappend gln [gateline mtn$k $xgn]
-    lappend glnr [gateline mrn$k $xgnr]
-    incr k
+# a tail with its reference, units of nf 20 um fingers at 2:1 in one
+# common-centroid group of three rows, each symmetric about the axis: drains
+# on two tracks below each row's centre, sources on two above out to their
+# resistor columns at x0, gates on the lines at xg and xgr; returns the
+# heights of the tail's gate lines
+proc tails {tail ref type l nf sides ys patterns ring x0 xt xr xg xgr} {
+    lassign $sides tside rside
+    set lines {}
+    set k 0
+    foreach y $ys letters $patterns {
+        set kinds [list a [list $tail$k $type 20 $l $nf $tside] b [list $ref$k $type 20 $l $nf $rside]]
+        dummies [pattern $y ${type}t$k $letters $kinds] [expr {[lindex $ring 2] - $::rw}]
+        track $tail$k d [expr {$y - 7}] 1.0
+        track $ref$k d [expr {$y - 3}] 1.0
+        track $tail$k s [expr {$y + 3}] 1.0 [expr {[colx $x0 0] - 3}]
+        track $ref$k s [expr {$y + 7}] 1.0 [expr {[colx $x0 1] - 3}]
+        vias $xt [expr {$y - 7}] 3 4
+        vias $xr [expr {$y - 3}] 3 4
+        lappend lines [gateline $tail$k $xg]
+        vias $xg [lindex $lines end] 2 4
+        vias $xgr [gateline $ref$k $xgr] 2 4
+        incr k
+    }
+    return $lines
 }
-foreach y $gln {vias $xgn $y 2 4}
-foreach y $glnr {vias $xgnr $y 2 4}
+
+# nmos tails: mtn and mrn, 3-finger units l = 6; mtn gates below towards cfn,
+# mrn gates above towards the reference stack
+set gln [tails mtn mrn n 6 3 {b t} $ynt {abaababaaba aabaabaabaa abaababaaba} $ntring -120.0 $xtn $xdrn $xgn $xgnr]
 ring p {*}$ntring $rw
 foreach y {127.0 151.0} {tie p $y -121.5 121.5}
 
-# pmos tails: mtp (a) and mrp (b), 4-finger 20 um units l = 3.6 at 2:1, as
-# the nmos group; mtp gates above towards cfp, mrp gates below
-set k 0
-foreach y $ypt {
-    set kinds [list a [list mtp$k p 20 3.6 4 t] b [list mrp$k p 20 3.6 4 b]]
-    dummies [pattern $y pt$k aabaabbaabaa $kinds] [expr {[lindex $ptring 2] - $rw}]
-    track mtp$k d [expr {$y - 7}] 1.0
-    track mrp$k d [expr {$y - 3}] 1.0
-    track mtp$k s [expr {$y + 3}] 1.0 [expr {[colx -108.0 0] - 3}]
-    track mrp$k s [expr {$y + 7}] 1.0 [expr {[colx -108.0 1] - 3}]
-    vias $xtp [expr {$y - 7}] 3 4
-    vias $xdrp [expr {$y - 3}] 3 4
-    lappend glp [gateline mtp$k $xgp]
-    lappend glpr [gateline mrp$k $xgpr]
-    incr k
-}
-foreach y $glp {vias $xgp $y 2 4}
-foreach y $glpr {vias $xgpr $y 2 4}
+# pmos tails: mtp and mrp, 4-finger units l = 3.6, as the nmos group; mtp
+# gates above towards cfp, mrp gates below
+set glp [tails mtp mrp p 3.6 4 {t b} $ypt {aabaabbaabaa aabaabbaabaa aabaabbaabaa} $ptring -108.0 $xtp $xdrp $xgp $xgpr]
 lassign $ptring a b c d
 rect nwell $a $b $c $d
 ring n {*}$ptring $rw
 foreach y {259.0 283.0} {tie n $y -109.5 109.5}
 
-# nmos pair mn1 (a) and mn2 (b), 3 um fingers in abba about the axis
-set kinds {a {mn1 n 3 0.45 1 t} b {mn2 n 3 0.45 1 b}}
-dummies [pattern $yns1 ns1 abbaabba $kinds] [expr {[lindex $nsring 2] - $rw}]
+# nmos pair mn1 (a) and mn2 (b), interdigitated in the schematic's 4 um
+# fingers, since three each can't share a centroid in one row and narrower
+# fingers moved the dark z current by 0.08 ua
+set kinds {a {mn1 n 4 0.45 1 t} b {mn2 n 4 0.45 1 b}}
+dummies [pattern $yns1 ns1 ababab $kinds] [expr {[lindex $nsring 2] - $rw}]
 track mn1 s [expr {$yns1 - 0.7}] 0.3
 track mn2 s [expr {$yns1 - 0.7}] 0.3
 track mn1 d $yns1 0.3 $ch(dnx)

@@ -26,24 +26,7 @@ proc centred {yc items {draw mos}} {
 # pair unit as mos, but metal2 only on the middle 30 % of the source strips
 # and none on the drains, which keeps metal2 off bp and bn along the fingers
 proc lean {inst type wf l nf x y side} {
-    set topc [expr {$side eq "t" ? 1 : 0}]
-    place $inst sg13g2::sg13_hv_${type}mos $x $y [list w $wf l $l nf $nf \
-        topc $topc botc [expr {1 - $topc}] conn_gates 1 guard 0 viagate 0 \
-        viasrc 30 viadrn 0]
-    set pitch [expr {$l + $::sd_gap}]
-    for {set i 0} {$i <= $nf} {incr i} {
-        set ::sd($inst,$i) [expr {$x + ($i - $nf / 2.0) * $pitch}]
-    }
-    set ::gx($inst) [list]
-    for {set i 0} {$i < $nf} {incr i} {
-        lappend ::gx($inst) [expr {$x + ($i + 0.5 - $nf / 2.0) * $pitch}]
-    }
-    set ::nf($inst) $nf
-    set ::side($inst) $side
-    set yc [expr {$side eq "t" ? $y - $::shift : $y + $::shift}]
-    set ::dtop($inst) [expr {$yc + $wf / 2.0}]
-    set ::dbot($inst) [expr {$yc - $wf / 2.0}]
-    set ::gl($inst) [expr {$side eq "t" ? $::dtop($inst) + 0.55 : $::dbot($inst) - 0.55}]
+    mos $inst $type $wf $l $nf $x $y $side {viasrc 30 viadrn 0}
 }
 
 # drain strips of a lean unit up to a metal3 track at y
@@ -68,6 +51,25 @@ proc ring_track {y x1 x2} {
     hwire m3 $y $a $b
     vias $a $y 1 3
     vias $b $y 1 3
+}
+
+# tail rows, sources onto a track to the ring 1 um below each row's centre,
+# drains onto the tail net 1 um above
+proc tail_rows {rows prefix suffixes net x1 x2} {
+    set k 0
+    foreach yc $rows {
+        set units {}
+        foreach suffix $suffixes {lappend units $prefix$k$suffix}
+        foreach u $units {
+            tap_sd $u s [expr {$yc - 1.0}]
+            tap_sd $u d [expr {$yc + 1.0}]
+        }
+        ring_track [expr {$yc - 1.0}] $x1 $x2
+        set last [lindex $units end]
+        hwire m3 [expr {$yc + 1.0}] $::sd([lindex $units 0],0) $::sd($last,$::nf($last))
+        vias $::trunk($net) [expr {$yc + 1.0}] 3 4
+        incr k
+    }
 }
 
 # pair row, 3-finger units in abba abba abba between dummies, so that y and
@@ -137,17 +139,7 @@ dummy_to_ring mnd0 [expr {$nx1 + 0.2}]
 dummy_to_ring mnd1 [expr {$nx2 - 0.2}]
 
 # tail sources to the ring, drains onto tn
-foreach yc $tn_rows k {0 1 2} {
-    set y_vss [expr {$yc - 1.0}]
-    set y_tn [expr {$yc + 1.0}]
-    foreach u [list mtn${k}a mtn${k}b] {
-        tap_sd $u s $y_vss
-        tap_sd $u d $y_tn
-    }
-    ring_track $y_vss $nx1 $nx2
-    hwire m3 $y_tn $sd(mtn${k}a,0) $sd(mtn${k}b,2)
-    vias $trunk(tn) $y_tn 3 4
-}
+tail_rows $tn_rows mtn {a b} tn $nx1 $nx2
 
 # tail gates, vbfn out past the ring on metal2
 set xbias [expr {$nx2 + 1.0}]
@@ -192,17 +184,9 @@ foreach k {0 1} {
     dummy_to_ring dpr$k [expr {$vx2 - 0.2}]
 }
 
-foreach yc $tp_rows k {0 1} {
-    set y_vdd [expr {$yc - 1.0}]
-    set y_tp [expr {$yc + 1.0}]
-    foreach u [list mtp${k}a mtp${k}b mtp${k}c] {
-        tap_sd $u s $y_vdd
-        tap_sd $u d $y_tp
-        tap_g $u
-    }
-    ring_track $y_vdd $vx1 $vx2
-    hwire m3 $y_tp $sd(mtp${k}a,0) $sd(mtp${k}c,2)
-    vias $trunk(tp) $y_tp 3 4
+tail_rows $tp_rows mtp {a b c} tp $vx1 $vx2
+foreach k {0 1} {
+    foreach u [list mtp${k}a mtp${k}b mtp${k}c] {tap_g $u}
     hwire m2 $gl(mtp${k}a) [lindex $gx(mtp${k}a) 0] $xbias 0.3
 }
 vwire m2 $xbias $gl(mtp0a) $gl(mtp1a) 0.3

@@ -19,7 +19,8 @@ proc centred {y items} {
 set tx 29.4
 foreach net {dn1 dn2 sp sn y x dp1 dp2 tp vdd} {
     set trunk($net) $tx
-    set tx [expr {$tx + 1.0}]
+    set used($net) {}
+    set tx [expr {$tx + 1.2}]
 }
 set xend [expr {$tx + 0.6}]
 
@@ -27,6 +28,30 @@ set xend [expr {$tx + 0.6}]
 proc track {net y x1} {
     hwire m3 $y $x1 $::trunk($net)
     vias $::trunk($net) $y 3 4
+    lappend ::used($net) $y
+}
+
+# dummy resistors, both ends down and up to their ring
+proc dummy_ends {names ring_bottom yb yt ring_top} {
+    foreach r $names {
+        vwire m1 $::rx($r) $ring_bottom $yb 0.4
+        vwire m1 $::rx($r) $yt $ring_top 0.4
+    }
+}
+
+# series joints of two resistors in abba at height y, the inner pair's on
+# metal2 and the outer pair's across it on metal3
+proc joints {a1 b1 b2 a2 y} {
+    hwire m2 $y $::rx($b1) $::rx($b2) 0.37
+    vias $::rx($a1) $y 2 3
+    vias $::rx($a2) $y 2 3
+    hwire m3 $y $::rx($a1) $::rx($a2)
+}
+
+# one terminal (d or s) of a device's units onto its net's track
+proc units_to {net term y units} {
+    foreach u $units {tap_sd $u $term $y}
+    track $net $y $::sd([lindex $units 0],[expr {$term eq "d" ? 0 : 1}])
 }
 
 # nmos rows and their resistors in one substrate ring
@@ -68,18 +93,13 @@ hwire m3 $y_tn 6.44 $::sd(mtnb,0)
 # pair sources and drains
 set y_ns1 11.0; set y_ns2 12.2; set y_dn1 16.6; set y_dn2 17.8
 foreach {d net} {mn1a ns1 mn1b ns1 mn2a ns2 mn2b ns2} {tap_sd $d s [set y_$net]}
-foreach {d net} {mn1a dn1 mn1b dn1 mn2a dn2 mn2b dn2} {tap_sd $d d [set y_$net]}
-track dn1 $y_dn1 $::sd(mn1a,0)
-track dn2 $y_dn2 $::sd(mn2a,0)
+units_to dn1 d $y_dn1 {mn1a mn1b}
+units_to dn2 d $y_dn2 {mn2a mn2b}
 # cascodes
-foreach {d net y} {mcn1a dn1 22.4 mcn1b dn1 22.4 mcn2a dn2 23.4 mcn2b dn2 23.4
-                   mcn1a sp 25.0 mcn1b sp 25.0 mcn2a sn 26.0 mcn2b sn 26.0} {
-    tap_sd $d [expr {$net in {dn1 dn2} ? "s" : "d"}] $y
-}
-track dn1 22.4 $::sd(mcn1a,1)
-track dn2 23.4 $::sd(mcn2a,1)
-track sp 25.0 $::sd(mcn1a,0)
-track sn 26.0 $::sd(mcn2a,0)
+units_to dn1 s 22.4 {mcn1a mcn1b}
+units_to dn2 s 23.4 {mcn2a mcn2b}
+units_to sp d 25.0 {mcn1a mcn1b}
+units_to sn d 26.0 {mcn2a mcn2b}
 
 # gates, bias lines out to the right edge on metal2
 foreach d {mtna mtnb mn1a mn1b mn2a mn2b mcn1a mcn1b mcn2a mcn2b} {tap_g $d}
@@ -87,8 +107,10 @@ hwire m2 $::gl(mtna) $::gx(mtna) $xend 0.3
 hwire m2 $::gl(mcn1a) $::gx(mcn1a) $xend 0.3
 hwire m2 $::gl(mn1a) $::gx(mn1a) $::trunk(y) 0.3
 vias $::trunk(y) $::gl(mn1a) 2 4
+lappend used(y) $::gl(mn1a)
 hwire m2 $::gl(mn2a) $::gx(mn2a) $::trunk(x) 0.3
 vias $::trunk(x) $::gl(mn2a) 2 4
+lappend used(x) $::gl(mn2a)
 
 # rsn1 and rsn2 as two 19 um segments each in series, abba with a dummy at
 # each end, so that a straight 38 um pair would not match across a gradient
@@ -103,16 +125,8 @@ foreach r {rnd0 rsn1a rsn2a rsn2b rsn1b rnd1} {
 }
 set yb [expr {$ry - $rend}]
 set yt [expr {$ry + $rend}]
-# dummy ends to the ring
-foreach r {rnd0 rnd1} {
-    vwire m1 $rx($r) 0.8 $yb 0.4
-    vwire m1 $rx($r) $yt 29.4 0.4
-}
-# series joints, rsn2 on metal2 and rsn1 across it on metal3
-hwire m2 $yt $rx(rsn2a) $rx(rsn2b) 0.37
-vias $rx(rsn1a) $yt 2 3
-vias $rx(rsn1b) $yt 2 3
-hwire m3 $yt $rx(rsn1a) $rx(rsn1b)
+dummy_ends {rnd0 rnd1} 0.8 $yb $yt 29.4
+joints rsn1a rsn2a rsn2b rsn1b $yt
 # tn on the tail track, ns1 and ns2 up to the pair tracks
 vias $rx(rsn2b) $yb 2 3
 vias $rx(rsn1b) $yb 2 3
@@ -162,20 +176,15 @@ foreach {r net} {p2ring vdd p0ring vdd p1ring tp} {
 }
 
 # cascodes
-foreach {d net y} {mcp1a sp 34.0 mcp1b sp 34.0 mcp2a sn 35.0 mcp2b sn 35.0
-                   mcp1a dp1 40.0 mcp1b dp1 40.0 mcp2a dp2 41.0 mcp2b dp2 41.0} {
-    tap_sd $d [expr {$net in {dp1 dp2} ? "s" : "d"}] $y
-}
-track sp 34.0 $::sd(mcp1a,0)
-track sn 35.0 $::sd(mcp2a,0)
-track dp1 40.0 $::sd(mcp1a,1)
-track dp2 41.0 $::sd(mcp2a,1)
+units_to sp d 34.0 {mcp1a mcp1b}
+units_to sn d 35.0 {mcp2a mcp2b}
+units_to dp1 s 40.0 {mcp1a mcp1b}
+units_to dp2 s 41.0 {mcp2a mcp2b}
 # pair
 set y_ps1 51.4; set y_ps2 52.4
 foreach {d net} {mp1a ps1 mp1b ps1 mp2a ps2 mp2b ps2} {tap_sd $d s [set y_$net]}
-foreach {d net y} {mp1a dp1 57.0 mp1b dp1 57.0 mp2a dp2 58.0 mp2b dp2 58.0} {tap_sd $d d $y}
-track dp1 57.0 $::sd(mp1a,0)
-track dp2 58.0 $::sd(mp2a,0)
+units_to dp1 d 57.0 {mp1a mp1b}
+units_to dp2 d 58.0 {mp2a mp2b}
 # tail drains on tp, from the resistors to the trunk
 set y_tp 70.0
 foreach d {mtpa mtpb} {tap_sd $d d $y_tp}
@@ -185,8 +194,10 @@ hwire m2 $::gl(mcp1a) $::gx(mcp1a) $xend 0.3
 hwire m2 $::gl(mtpa) [lindex $::gx(mtpa) 0] $xend 0.3
 hwire m2 $::gl(mp1a) $::gx(mp1a) $::trunk(y) 0.3
 vias $::trunk(y) $::gl(mp1a) 2 4
+lappend used(y) $::gl(mp1a)
 hwire m2 $::gl(mp2a) $::gx(mp2a) $::trunk(x) 0.3
 vias $::trunk(x) $::gl(mp2a) 2 4
+lappend used(x) $::gl(mp2a)
 
 # rsp1 and rsp2 as rsn, in a substrate ring of their own
 set ry [expr {$y_tp - $rend}]
@@ -200,14 +211,8 @@ foreach r {rpd0 rsp1a rsp2a rsp2b rsp1b rpd1} {
 }
 set prring [list 0.6 [expr {$yb - 1.6}] 11.0 [expr {$yt + 1.6}]]
 ring p {*}$prring
-foreach r {rpd0 rpd1} {
-    vwire m1 $rx($r) [expr {[lindex $prring 1] + 0.2}] $yb 0.4
-    vwire m1 $rx($r) $yt [expr {[lindex $prring 3] - 0.2}] 0.4
-}
-hwire m2 $yb $rx(rsp2a) $rx(rsp2b) 0.37
-vias $rx(rsp1a) $yb 2 3
-vias $rx(rsp1b) $yb 2 3
-hwire m3 $yb $rx(rsp1a) $rx(rsp1b)
+dummy_ends {rpd0 rpd1} [expr {[lindex $prring 1] + 0.2}] $yb $yt [expr {[lindex $prring 3] - 0.2}]
+joints rsp1a rsp2a rsp2b rsp1b $yb
 vias $rx(rsp2b) $yt 2 3
 vias $rx(rsp1b) $yt 2 3
 track tp $y_tp $rx(rsp2b)
@@ -220,13 +225,14 @@ foreach {r net} {rsp1a ps1 rsp2a ps2} {
 # resistor ring to the nmos ring
 vwire m1 1.0 29.4 [expr {[lindex $prring 1] + 0.2}] 0.4
 
-# trunks and ports
-set ytop 76.5
-foreach {net ybot} {dn1 16.6 dn2 17.8 sp 25.0 sn 26.0 y 20.0 x 9.0 dp1 40.0 dp2 41.0 tp 48.4 vdd 31.6} {
-    vwire m4 $::trunk($net) $ybot $ytop 0.4
+# trunks only as long as their rows need, ports at their top ends, since
+# every um of sp and sn adds to the slow path's c_s
+foreach net [array names trunk] {
+    set upper($net) [tcl::mathfunc::max {*}$used($net)]
+    vwire m4 $trunk($net) [tcl::mathfunc::min {*}$used($net)] $upper($net) 0.4
 }
 foreach net {sp sn y x vdd} {
-    pin $net m4 $::trunk($net) $ytop
+    pin $net m4 $trunk($net) $upper($net)
 }
 pin vss m1 14.0 0.78
 pin vb1 m2 $xend $::gl(mtna)

@@ -1,0 +1,205 @@
+"""v_ds - v_dsat of every signal device, on schematic or extracted cells.
+
+A drawn cell is extracted flat with its devices renumbered and split in units,
+so the probes are found anew in each run: a unit belongs to a schematic device
+when its gate, body, model and length are the device's and its two channel
+ends are the device's drain and source in either order.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+TEMPLATE = REPO / "benches" / "headroom.sp"
+INCLUDES = ("netlist/follower.spice", "netlist/ccii_core.spice", "benches/core_fixture.inc")
+PDK = "ihp-sg13g2"
+TIMEOUT_S = 900
+
+# the signal devices, by the instance path of their cell in the core and their schematic name
+SIGNAL = {
+    "xfollower.xgain": ("fcs_gain", "mn1 mn2 mcn1 mcn2 mtn mp1 mp2 mcp1 mcp2 mtp"),
+    "xfollower.xfast": ("fcs_fast", "mn1 mn2 mtn mp1 mp2 mtp"),
+    "xfollower.xload": ("follower_load", "mlp mln mlt msp msn mrp mrn"),
+    "xconvey": ("fcs_convey", "mn1 mn2 mcnx mcnz mtn mmid mp1 mp2 mcpx mcpz mtp"),
+}
+CLAMPED = ("xconvey", "mcpz")
+MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+
+class HeadroomError(Exception):
+    pass
+
+
+def subcircuits(text):
+    """{name: [(instance, nets, model, params)]} of the mos instances of every subcircuit"""
+    cells, current = {}, None
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            current = cells.setdefault(words[1].lower(), [])
+        elif key == ".ends":
+            current = None
+        elif current is not None and key.startswith("x"):
+            positional = [word.lower() for word in words[1:] if "=" not in word]
+            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            if len(positional) == 5 and positional[4] in MODELS:
+                current.append((key, positional[:4], positional[4], params))
+    return cells
+
+
+def length_um(value):
+    match = re.fullmatch(r"([0-9.e+-]+)(u|n|m)?", value)
+    if not match:
+        raise HeadroomError(f"unreadable length {value!r}")
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3, None: 1e6}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def units(schematic, simulated, cell, device):
+    """the instances of the simulated cell that make up one schematic device"""
+    wanted = [entry for entry in schematic.get(cell, []) if entry[0] == "x" + device]
+    if len(wanted) != 1:
+        raise HeadroomError(f"{cell}: no device {device} in its schematic")
+    _, (drain, gate, source, body), model, params = wanted[0]
+    length = length_um(params["l"])
+    found = []
+    for name, (d, g, s, b), kind, unit_params in simulated.get(cell, []):
+        if kind == model and g == gate and b == body and {d, s} == {drain, source} \
+                and abs(length_um(unit_params["l"]) - length) < 1e-3:
+            found.append((name, kind))
+    if not found:
+        raise HeadroomError(f"{cell}: no unit of {device} ({model} {drain} {gate} {source} {body}) "
+                            "in the simulated netlist")
+    return found
+
+
+def probe(path, name, kind):
+    # the extracted drain may be the schematic's source, so the magnitude of v_ds is used
+    stem = f"@n.xcore.{path}.{name}.n{kind}"
+    return f"abs({stem}[vds]) - {stem}[vdss]"
+
+
+def probe_lines(schematic, simulated):
+    lines = []
+    for path, (cell, devices) in SIGNAL.items():
+        for device in devices.split():
+            for name, kind in units(schematic, simulated, cell, device):
+                lines.append(f"    let h = {probe(path, name, kind)}")
+                lines.append(f'    echo "unit {path}.x{device} {name} $&h"')
+    return "\n".join(lines)
+
+
+def clamped_line(schematic, simulated):
+    path, device = CLAMPED
+    cell = SIGNAL[path][0]
+    lines = []
+    for name, kind in units(schematic, simulated, cell, device):
+        lines.append(f"let h = {probe(path, name, kind)}")
+        lines.append(f'echo "clamped {path}.x{device} {name} $&h"')
+    return "\n".join(lines)
+
+
+def render(template, **fields):
+    for key, value in fields.items():
+        mark = "{{" + key + "}}"
+        if template.count(mark) != 1:
+            raise HeadroomError(f"the deck template holds {mark} {template.count(mark)} times")
+        template = template.replace(mark, str(value))
+    return template
+
+
+def figures(log_text):
+    """headroom_v over the four cases and cascode_clamped_v, from the echoed units"""
+    cases = {}
+    clamped = []
+    case = None
+    for line in log_text.splitlines():
+        words = line.split()
+        if line.startswith("case "):
+            case = line[5:].strip()
+            cases.setdefault(case, {})
+        elif words[:1] == ["unit"] or words[:1] == ["clamped"]:
+            if len(words) != 4:
+                raise HeadroomError(f"garbled line: {line!r}")
+            try:
+                value = float(words[3])
+            except ValueError:
+                raise HeadroomError(f"no number in: {line!r}") from None
+            if value != value:
+                raise HeadroomError(f"nan in: {line!r}")
+            if words[0] == "clamped":
+                clamped.append(value)
+            elif case is None:
+                raise HeadroomError(f"unit before any case: {line!r}")
+            else:
+                device = words[1]
+                cases[case][device] = min(value, cases[case].get(device, value))
+    if len(cases) != 4 or any(not devices for devices in cases.values()):
+        raise HeadroomError(f"{len(cases)} cases with units, 4 expected")
+    if not clamped:
+        raise HeadroomError("no clamped cascode in the log")
+    report = []
+    for name, devices in cases.items():
+        device = min(devices, key=devices.get)
+        report.append(f"{name}: tightest {device} {devices[device]:.4f} V")
+    worst = min(min(devices.values()) for devices in cases.values())
+    return worst, min(clamped), report
+
+
+def main(environ=None):
+    environ = os.environ if environ is None else environ
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not environ.get(name)]
+    if missing:
+        print(f"headroom: error: {', '.join(missing)} not set", file=sys.stderr)
+        return 2
+    header = Path(environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
+    workdir = Path(environ["SIGNOFF_DIR"]).resolve()
+    try:
+        schematic = {}
+        for path in sorted((REPO / "build" / "netlist").glob("*.spice")):
+            schematic.update(subcircuits(path.read_text()))
+        if not schematic:
+            raise HeadroomError("no schematic netlists in build/netlist")
+        simulated = subcircuits(netlist.read_text())
+        deck = render(TEMPLATE.read_text(), header=header, netlist=netlist,
+                      includes="\n".join(f".include {REPO / name}" for name in INCLUDES),
+                      probes=probe_lines(schematic, simulated),
+                      clamped=clamped_line(schematic, simulated))
+        workdir.mkdir(parents=True, exist_ok=True)
+        spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), PDK, "libs.tech/ngspice/.spiceinit")
+        (workdir / ".spiceinit").write_text(spiceinit.read_text().rstrip("\n") + "\nset num_threads=1\n")
+        (workdir / "headroom.sp").write_text(deck)
+        log = workdir / "headroom.log"
+        log.unlink(missing_ok=True)
+        done = subprocess.run(["ngspice", "-b", "headroom.sp", "-o", "headroom.log"], cwd=workdir,
+                              env=dict(os.environ, PDK=PDK, OMP_NUM_THREADS="1"),
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TIMEOUT_S)
+        text = log.read_text(errors="replace") if log.exists() else ""
+        if done.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
+            tail = "\n".join(text.strip().splitlines()[-8:])
+            raise HeadroomError(f"ngspice failed ({done.returncode})\n{tail}")
+        worst, clamped, report = figures(text)
+    except (HeadroomError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"headroom: error: {error}", file=sys.stderr)
+        return 1
+    for line in report:
+        print(f"headroom: {line}", file=sys.stderr)
+    print(f"headroom_v = {worst:.6g}")
+    print(f"cascode_clamped_v = {clamped:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

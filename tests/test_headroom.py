@@ -1,0 +1,79 @@
+import pytest
+
+from measure.headroom import HeadroomError, figures, render, subcircuits, units
+
+CASES = ["case z 1.2 V, photocurrent 0 A", "case z 1.2 V, photocurrent 50u A",
+         "case z 1.75 V, photocurrent 0 A", "case z 1.75 V, photocurrent 50u A"]
+
+
+def log(values, clamped=(0.05,)):
+    lines = []
+    for case, pairs in zip(CASES, values):
+        lines.append(case)
+        for device, unit, value in pairs:
+            lines.append(f"unit {device} {unit} {value}")
+    lines += [f"clamped xconvey.xmcpz x{n} {value}" for n, value in enumerate(clamped)]
+    return "\n".join(lines)
+
+
+def test_worst_over_cases_and_units_in_either_order():
+    low = [("xgain.xmn1", "x1", 0.3), ("xgain.xmn1", "x2", 0.12), ("xconvey.xmtp", "x3", 0.2)]
+    for pairs in (low, low[::-1]):
+        worst, clamped, report = figures(log([pairs, [("a", "x1", 0.4)], [("a", "x1", 0.5)], [("a", "x1", 0.6)]],
+                                             clamped=(0.07, 0.03)))
+        assert worst == pytest.approx(0.12)
+        assert clamped == pytest.approx(0.03)
+        assert "tightest xgain.xmn1 0.1200" in report[0]
+
+
+def test_negative_headroom_is_kept_negative():
+    worst, _, _ = figures(log([[("a", "x1", -0.13)]] + [[("a", "x1", 0.2)]] * 3))
+    assert worst == pytest.approx(-0.13)
+
+
+@pytest.mark.parametrize("text", [
+    log([[("a", "x1", 0.2)]] * 3),
+    log([[("a", "x1", 0.2)]] * 4, clamped=()),
+    log([[("a", "x1", 0.2)]] * 4).replace("0.2", "nan", 1),
+    log([[("a", "x1", 0.2)]] * 4).replace(" 0.2", "", 1),
+    "",
+])
+def test_incomplete_or_garbled_logs_fail(text):
+    with pytest.raises(HeadroomError):
+        figures(text)
+
+
+SCHEMATIC = """.subckt cell d g s vss
+Xmn1 d g s vss sg13_hv_nmos w=20u l=0.5u ng=2 m=1
+Xmn2 s g d vss sg13_hv_nmos w=20u l=1u ng=2 m=1
+.ends
+"""
+EXTRACTED = """.subckt cell d g s vss
+X0 s g d vss sg13_hv_nmos ad=1p pd=1u as=1p ps=1u w=10u l=0.5u pre_layout=0
+X1 d g s vss sg13_hv_nmos w=10u
++ l=0.5u
+X2 d g s vss sg13_hv_nmos w=10u l=1u
+X3 d d d vss sg13_hv_nmos w=10u l=0.5u
+.ends
+"""
+
+
+def test_units_match_either_channel_end_and_the_length():
+    found = units(subcircuits(SCHEMATIC), subcircuits(EXTRACTED), "cell", "mn1")
+    assert [name for name, _ in found] == ["x0", "x1"]
+    assert [name for name, _ in units(subcircuits(SCHEMATIC), subcircuits(EXTRACTED), "cell", "mn2")] == ["x2"]
+
+
+def test_a_device_with_no_units_fails():
+    with pytest.raises(HeadroomError):
+        units(subcircuits(SCHEMATIC), subcircuits(EXTRACTED.replace("l=1u", "l=2u")), "cell", "mn2")
+    with pytest.raises(HeadroomError):
+        units(subcircuits(SCHEMATIC), subcircuits(EXTRACTED), "cell", "mn9")
+
+
+def test_template_marks_must_appear_once():
+    assert render("a {{x}} b", x=1) == "a 1 b"
+    with pytest.raises(HeadroomError):
+        render("a b", x=1)
+    with pytest.raises(HeadroomError):
+        render("{{x}} {{x}}", x=1)
