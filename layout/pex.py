@@ -3,10 +3,12 @@
 Magic extracts every finger of a drawn device as a transistor of its own, about
 seven times the schematic's count, which slows every operating point as much.
 Fingers with the same model, length, width, gate, body and channel ends (in
-either order) become one instance with m, the number of fingers, and their mean
-junction areas and perimeters, so the total junction is kept. A dummy whose four
-terminals are one net carries nothing and is dropped. Capacitors, resistors and
-every other line pass through unchanged.
+either order) become one multi-finger device, as the kit models one that its
+PCell draws: w is the sum of the fingers, ng their number, and the junction
+areas and perimeters their sums, so the total junction is kept and the width
+mismatch applies to the whole device as it does in the schematic. A dummy whose
+four terminals are one net carries nothing and is dropped. Capacitors,
+resistors and every other line pass through unchanged.
 """
 import re
 import sys
@@ -60,8 +62,11 @@ def merge(text):
                         # a finger drawn the other way round has its drain on the first's source
                         values = [number(m["params"][name if m["drain"] == first["drain"] else swap[name]])
                                   for m in members]
-                        params[name] = f"{sum(values) / len(values):.6g}"
-                params["m"] = str(sum(number(m["params"].get("m", "1")) for m in members))
+                        params[name] = f"{sum(values):.6g}"
+                count = sum(round(number(m["params"].get("m", "1"))) for m in members)
+                params["w"] = f"{width * count * 1e-9:.6g}"
+                params["ng"] = str(count)
+                params["m"] = "1"
                 rest = " ".join(f"{k}={v}" for k, v in params.items())
                 out.append(f"{first['name']} {first['drain']} {gate} {first['source']} {body} {model} {rest}")
             groups.clear()

@@ -20,16 +20,17 @@ def transistors(text):
     return {line.split()[0]: line for line in text.splitlines() if "sg13_hv_" in line}
 
 
-def test_fingers_merge_with_their_mean_junction_either_way_round():
+def test_fingers_merge_into_one_device_with_their_summed_junction_either_way_round():
     text, fingers, dropped = merge(NETLIST)
     assert (fingers, dropped) == (5, 1)
     merged = transistors(text)
     assert set(merged) == {"X0", "X2", "X4"}
-    assert "m=2" in merged["X0"]
+    assert "w=2e-05 " in merged["X0"] and "ng=2 " in merged["X0"] and merged["X0"].endswith("m=1")
     # x1 has its drain on x0's source, so its as counts as x0's ad
-    assert "ad=3e-12" in merged["X0"] and "as=1e-12" in merged["X0"]
-    assert "pd=1.5e-05" in merged["X0"] and "ps=5e-06" in merged["X0"]
-    assert "m=1" in merged["X2"] and "m=1" in merged["X4"]
+    assert "ad=6e-12" in merged["X0"] and "as=2e-12" in merged["X0"]
+    assert "pd=3e-05" in merged["X0"] and "ps=1e-05" in merged["X0"]
+    assert "w=5e-06 " in merged["X2"] and "ng=1 " in merged["X2"]
+    assert "l=1u" in merged["X4"] and "ng=1 " in merged["X4"]
 
 
 def test_other_lines_pass_unchanged():
