@@ -20,79 +20,110 @@ cancels the Y-to-X offset, and a bias block feeds every block from one reference
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ccii.toml` at this revision, on the schematic
-netlists (no block is drawn yet, so nothing is extracted and nothing comes from the model). Corners
-are tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C).
-Where a bench runs at 0 and 50 uA of photocurrent, the worse value is given. The three trim rows
-(offset_trimmed, offset_untrimmed_sigma, offset_drift) come from `signoff sim signoff/ccii.toml trim
---corner tt`, run after the trim procedure's log reader learnt to accept a singular first Newton
-attempt that the transient fallback then got past; in the full run one sample had stopped there. The runs at the
-crossings of the ranges are in doc/crossings.rst, written by `make crossings`.
+Every figure below comes from `signoff run signoff/ccii.toml` at this revision, which simulates
+fcs_gain, fcs_fast, fcs_convey and bias from their extracted layout (capacitance only, parallel
+fingers merged) and the blocks not drawn yet from their schematics. Nothing comes from the model,
+which is not built yet. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V,
+-40 C) and ff_cold (3.6 V, -40 C). Where a bench runs at 0 and 50 uA of photocurrent, the worse
+value is given. The same rows on the schematic, and the cause of every move of more than 5 %, are
+in doc/design_notes.rst. The runs at the crossings of the ranges are in doc/crossings.rst, written
+by `make crossings` on the schematic before the layout.
 
 | row | worst value | limit | where | status |
 |---|---|---|---|---|
-| offset_trimmed | 0.305 mV | within 0.5 mV | tt, 25 mismatch samples | met (schematic) |
-| offset_untrimmed_sigma | 2.96 mV | at most 4 mV | tt, 25 samples | met (schematic) |
-| current_gain | -1.0001 A/A | -1.01 to -0.99 | ss_hot | met (schematic) |
-| bandwidth | 252 MHz | at least 60 MHz | ss_hot | met (schematic) |
-| rx | 27.0 Ohm | at most 30 Ohm | ss_hot, 50 uA | met (schematic) |
-| noise | 6.34 pA/rtHz | at most 10 | ss_hot | met (schematic) |
-| phase_margin (10 pF) | 54.0 deg | at least 50 | ss_hot | met (schematic) |
-| phase_margin_photodiode | 38.7 deg | at least 45 | ss_hot, dark | missed (schematic) |
-| power | 2.29 mW | at most 2.4 mW | tt | met (schematic) |
-| channel_typical | 0.495 V | 0.485 to 0.515 V | tt | met (schematic) |
-| integrator | 0.494 V | 0.485 to 0.515 V | ff_cold (0.494 to 0.496 V over the corners) | met (schematic) |
-| startup | 28.7 us | at most 50 us | ss_cold | met (schematic) |
-| trim_reach_low | -18.2 mV | at most -16 mV | ff_cold, 27 C, 3.3 V | met (schematic) |
-| trim_reach_high | 17.6 mV | at least 15.5 mV | ff_cold, 27 C, 3.3 V | met (schematic) |
-| trim_step_max | 0.661 mV | at most 0.75 mV | ss, 27 C, 3.3 V | met (schematic) |
-| trim_step_min | 0.567 mV | at least 0.25 mV | ff, 27 C, 3.3 V | met (schematic) |
+| offset_trimmed | 0.306 mV | within 0.5 mV | tt, 25 mismatch samples | met |
+| offset_untrimmed_sigma | 2.33 mV | at most 4 mV | tt, 25 samples | met |
+| current_gain | -1.0001 A/A | -0.99 to -1.01 | ss_hot | met |
+| bandwidth | 254 MHz | at least 60 MHz | ss_hot | met |
+| rx | 28.1 Ohm | at most 30 Ohm | ss_hot, 50 uA | met |
+| noise | 6.48 pA/rtHz | at most 10 | ss_hot | met |
+| phase_margin (10 pF) | 54.4 deg | at least 50 | ss_hot | met |
+| phase_margin_photodiode | 37.1 deg | at least 45 | ss_hot, dark | missed |
+| power | 2.29 mW | at most 2.4 mW | tt | met |
+| channel_typical | 0.497 V | 0.485 to 0.515 V | tt | met |
+| integrator | 0.496 V | 0.485 to 0.515 V | ff_cold (0.496 to 0.497 V over the corners) | met |
+| startup | 15.9 us | at most 50 us | ss_cold | met |
+| trim_reach_low | -18.3 mV | at most -16 mV | ff_cold, 27 C, 3.3 V | met |
+| trim_reach_high | 17.7 mV | at least 15.5 mV | ff_cold, 27 C, 3.3 V | met |
+| trim_step_max | 0.664 mV | at most 0.75 mV | ss, 27 C, 3.3 V | met |
+| trim_step_min | 0.570 mV | at least 0.25 mV | ff, 27 C, 3.3 V | met |
 | model_bandwidth | not measured | within 15 % | | model not built |
-| z_offset_nominal (own row) | -0.012 uA | within 0.05 uA | ff_cold | met (schematic) |
-| z_offset_sigma (own row) | 0.120 uA | at most 0.1 uA | tt, 25 samples | missed (schematic) |
-| g_hf_sigma (own row) | 2.6 % | at most 3 % | tt, 25 samples | met (schematic) |
-| overload (own row) | 0.493 V | 0.485 to 0.515 V | ff_cold | met (schematic) |
-| headroom (own row) | 0.087 V | at least 0.1 V | ss_hot, conveyor pmos tail | missed (schematic) |
-| headroom_clamped (own row) | 0.051 V | at least 0 V | ss_hot | met (schematic) |
-| clamp_leakage (own row) | 4.6 nA | at most 10 nA | ss_hot, z at 1.75 V | met (schematic) |
-| clamp_onset (own row) | 1.97 V | at most 2.0 V | ss_cold | met (schematic) |
-| cm_phase_margin (own row) | 48.0 deg | at least 45 deg | ff_cold, rn follower | met (schematic) |
-| cgm_loop_gain (own row) | 0.538 | at most 0.8 | ss_cold | met (schematic) |
-| noise_stretch | 6.34 pA/rtHz | at most 6 | ss_hot | missed, stretch (schematic) |
-| offset_drift | 1.40 mV | at most 1 mV | tt, 25 samples | missed, stretch (schematic) |
+| z_offset_nominal (own row) | -0.0125 uA | within 0.05 uA | ff_cold | met |
+| z_offset_sigma (own row) | 0.111 uA | at most 0.1 uA | tt, 25 samples | missed |
+| g_hf_sigma (own row) | 2.9 % | at most 3 % | tt, 25 samples | met |
+| overload (own row) | 0.495 V | 0.485 to 0.515 V | ss_hot | met |
+| headroom (own row) | 0.087 V | at least 0.1 V | ss_hot, conveyor pmos tail | missed |
+| headroom_clamped (own row) | 0.051 V | at least 0 V | ss_hot | met |
+| clamp_leakage (own row) | 4.6 nA | at most 10 nA | ss_hot, z at 1.75 V | met |
+| clamp_onset (own row) | 1.97 V | at most 2.0 V | ss_cold | met |
+| cm_phase_margin (own row) | 46.7 deg | at least 45 deg | ff_cold, rn follower | met |
+| cgm_loop_gain (own row) | 0.538 | at most 0.8 | ss_cold | met |
+| noise_stretch | 6.48 pA/rtHz | at most 6 | ss_hot | missed, stretch |
+| offset_drift | 0.86 mV | at most 1 mV | tt, 25 samples | met, stretch |
 
 The rows not met, the crossing that misses (the clamp at ff, 3.0 V, 125 C), and every part of the
-specification not built yet (layouts, model, one planted fault) are listed in signoff/pending, which
-CI prints. The area is not reported yet because no block is drawn.
+specification not built yet (the model, the loop bench at 50 uA) are listed in signoff/pending,
+which CI prints.
+
+## Layout
+
+The four cells that set the loop and its currents are drawn, each by a Magic script in layout/ on
+the kit's device generators. Each has a sign-off configuration of its own in signoff/ (DRC in the
+kit's deck, LVS, extraction, and one row on the block alone at the four corners), and
+layout/rules.py measures LU.b and the wide-metal spacing on each GDS. Areas are from each cell's
+`signoff run`.
+
+| cell | size (um) | area (um2) | row of its own |
+|---|---|---|---|
+| fcs_gain | 41.8 x 75.3 | 3149 | tail excess into the follower load, 4 to 12 uA |
+| fcs_fast | 58.6 x 79.8 | 4678 | g_F at 10 MHz, at least 0.6 mS |
+| fcs_convey | 244.5 x 408.2 | 99816 | current gain, -1.01 to -0.99 |
+| bias | 136.0 x 114.9 | 15626 | fcs_fast tail current, at most 250 uA |
+
+The drawn core takes 0.123 mm2. follower_load, convey_bias, trimdac, zclamp and the integrator are
+not drawn yet and not in that figure.
+
+| fcs_gain | fcs_fast | bias |
+|---|---|---|
+| ![fcs_gain](doc/layout/fcs_gain.png) | ![fcs_fast](doc/layout/fcs_fast.png) | ![bias](doc/layout/bias.png) |
+
+![fcs_convey](doc/layout/fcs_convey.png)
+
+The pictures are written from the GDS by `make layout` (layout/png.py), with the device layers
+and the first four metals shown.
 
 ## Use
 
 `make sim` runs the whole channel at the typical corner (reset, a 20 uA, 100 ns pulse, integration).
-`make test` runs what CI runs: it builds the leaf netlists from the xschem schematics, runs the unit
-tests with pytest, then `signoff run` on every configuration in signoff/.
+`make layout` draws the cells in Magic into build/gds/ and writes their pictures, `make pex`
+extracts them into build/pex/, and `make rules` measures LU.b and the wide-metal spacing.
+`make test` runs what CI runs: it builds the leaf netlists from the xschem schematics, the layout
+and its extraction, measures the rules, runs the unit tests with pytest, then `signoff run` on
+every configuration in signoff/.
 `make crossings` (outside CI) runs each block's shortest bench at the corners that the specification's
 ranges allow beyond the four of the sign-off (ss at 3.0 V and -40 C with typical passives, ff at
 3.0 V and 125 C, each MOS corner with the other passive corner, Y at 1.45 and 1.55 V at ss_cold and
 ff_cold) and writes doc/crossings.rst.
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides xschem,
-ngspice and the IHP SG13G2 kit under PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS
-is signed off.
+ngspice, Magic, a Python with the klayout module (PYTHON_EXE) and the IHP SG13G2 kit under
+PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | leaf blocks as xschem schematics, written by tools/make_schematics.py (`make schematics`) |
-| tools/ | the script that lays out the schematics, with the device sizes and their reasons, and the crossings runner |
+| layout/ | Magic scripts of the drawn cells, their drawing primitives, and the scripts that mark, extract, picture and check the GDS |
+| tools/ | the script that lays out the schematics, with the device sizes and their reasons, the crossings runner, and the writer of the rule-script test cases |
 | netlist/ | hand-written SPICE levels: follower, ccii_core, ccii_channel |
 | benches/ | ngspice testbenches, one per figure group |
 | trim/ | production trim procedure (successive approximation over the code) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, run by `make crossings` |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, crossings, and the layout pictures (doc/layout/, written by `make layout`) |
 | tests/ | unit tests of the trim procedure and of the bench measurements, their cases, and the planted faults |
-| measure/ | measurements of the pm, startup, trimdac and cmloop benches, run by signoff after each deck |
+| measure/ | measurements of the pm, startup, trimdac and cmloop benches, run by signoff after each deck, and the headroom command |
 
 ## Ports
 
