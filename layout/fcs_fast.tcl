@@ -54,8 +54,8 @@ proc ring_track {y x1 x2} {
 }
 
 # tail rows, sources onto a track to the ring 1 um below each row's centre,
-# drains onto the tail net 1 um above
-proc tail_rows {rows prefix suffixes net x1 x2} {
+# drains onto the tail net 1 um above, gates on metal2 out to xbias
+proc tail_rows {rows prefix suffixes net x1 x2 xbias} {
     set k 0
     foreach yc $rows {
         set units {}
@@ -63,7 +63,10 @@ proc tail_rows {rows prefix suffixes net x1 x2} {
         foreach u $units {
             tap_sd $u s [expr {$yc - 1.0}]
             tap_sd $u d [expr {$yc + 1.0}]
+            tap_g $u
         }
+        set first [lindex $units 0]
+        hwire m2 $::gl($first) [lindex $::gx($first) 0] $xbias 0.3
         ring_track [expr {$yc - 1.0}] $x1 $x2
         set last [lindex $units end]
         hwire m3 [expr {$yc + 1.0}] $::sd([lindex $units 0],0) $::sd($last,$::nf($last))
@@ -138,16 +141,9 @@ foreach k {0 1 2} {
 dummy_to_ring mnd0 [expr {$nx1 + 0.2}]
 dummy_to_ring mnd1 [expr {$nx2 - 0.2}]
 
-# tail sources to the ring, drains onto tn
-tail_rows $tn_rows mtn {a b} tn $nx1 $nx2
-
-# tail gates, vbfn out past the ring on metal2
+# tail sources to the ring, drains onto tn, vbfn out past the ring on metal2
 set xbias [expr {$nx2 + 1.0}]
-foreach k {0 1 2} {
-    tap_g mtn${k}a
-    tap_g mtn${k}b
-    hwire m2 $gl(mtn${k}a) [lindex $gx(mtn${k}a) 0] $xbias 0.3
-}
+tail_rows $tn_rows mtn {a b} tn $nx1 $nx2 $xbias
 vwire m2 $xbias $gl(mtn0a) $gl(mtn2a) 0.3
 
 # pmos pair mp1 (y) and mp2 (x), 4 um fingers, in a well of its own on tp
@@ -184,11 +180,7 @@ foreach k {0 1} {
     dummy_to_ring dpr$k [expr {$vx2 - 0.2}]
 }
 
-tail_rows $tp_rows mtp {a b c} tp $vx1 $vx2
-foreach k {0 1} {
-    foreach u [list mtp${k}a mtp${k}b mtp${k}c] {tap_g $u}
-    hwire m2 $gl(mtp${k}a) [lindex $gx(mtp${k}a) 0] $xbias 0.3
-}
+tail_rows $tp_rows mtp {a b c} tp $vx1 $vx2 $xbias
 vwire m2 $xbias $gl(mtp0a) $gl(mtp1a) 0.3
 
 # trunks

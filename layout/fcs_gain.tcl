@@ -48,6 +48,13 @@ proc joints {a1 b1 b2 a2 y} {
     hwire m3 $y $::rx($a1) $::rx($a2)
 }
 
+# a pair unit's gate line on metal2 out to its net's trunk
+proc gate_to_trunk {net unit} {
+    hwire m2 $::gl($unit) $::gx($unit) $::trunk($net) 0.3
+    vias $::trunk($net) $::gl($unit) 2 4
+    lappend ::used($net) $::gl($unit)
+}
+
 # one terminal (d or s) of a device's units onto its net's track
 proc units_to {net term y units} {
     foreach u $units {tap_sd $u $term $y}
@@ -105,12 +112,8 @@ units_to sn d 26.0 {mcn2a mcn2b}
 foreach d {mtna mtnb mn1a mn1b mn2a mn2b mcn1a mcn1b mcn2a mcn2b} {tap_g $d}
 hwire m2 $::gl(mtna) $::gx(mtna) $xend 0.3
 hwire m2 $::gl(mcn1a) $::gx(mcn1a) $xend 0.3
-hwire m2 $::gl(mn1a) $::gx(mn1a) $::trunk(y) 0.3
-vias $::trunk(y) $::gl(mn1a) 2 4
-lappend used(y) $::gl(mn1a)
-hwire m2 $::gl(mn2a) $::gx(mn2a) $::trunk(x) 0.3
-vias $::trunk(x) $::gl(mn2a) 2 4
-lappend used(x) $::gl(mn2a)
+gate_to_trunk y mn1a
+gate_to_trunk x mn2a
 
 # rsn1 and rsn2 as two 19 um segments each in series, abba with a dummy at
 # each end, so that a straight 38 um pair would not match across a gradient
@@ -192,12 +195,8 @@ foreach d {mtpa mtpb} {tap_sd $d d $y_tp}
 foreach d {mcp1a mcp1b mcp2a mcp2b mp1a mp1b mp2a mp2b mtpa mtpb} {tap_g $d}
 hwire m2 $::gl(mcp1a) $::gx(mcp1a) $xend 0.3
 hwire m2 $::gl(mtpa) [lindex $::gx(mtpa) 0] $xend 0.3
-hwire m2 $::gl(mp1a) $::gx(mp1a) $::trunk(y) 0.3
-vias $::trunk(y) $::gl(mp1a) 2 4
-lappend used(y) $::gl(mp1a)
-hwire m2 $::gl(mp2a) $::gx(mp2a) $::trunk(x) 0.3
-vias $::trunk(x) $::gl(mp2a) 2 4
-lappend used(x) $::gl(mp2a)
+gate_to_trunk y mp1a
+gate_to_trunk x mp2a
 
 # rsp1 and rsp2 as rsn, in a substrate ring of their own
 set ry [expr {$y_tp - $rend}]

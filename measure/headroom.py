@@ -7,14 +7,14 @@ ends are the device's drain and source in either order.
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from trim.bench import SimulationError, prepare_dir, run_ngspice
 
 REPO = Path(__file__).resolve().parent.parent
 TEMPLATE = REPO / "benches" / "headroom.sp"
 INCLUDES = ("netlist/follower.spice", "netlist/ccii_core.spice", "benches/core_fixture.inc")
-PDK = "ihp-sg13g2"
 TIMEOUT_S = 900
 
 # the signal devices, by the instance path of their cell in the core and their schematic name
@@ -90,24 +90,25 @@ def probe(path, name, kind):
     return f"abs({stem}[vds]) - {stem}[vdss]"
 
 
+def echo_lines(schematic, simulated, tag, path, device, indent=""):
+    """a probe and an echo, tagged for figures(), for every unit of one device"""
+    lines = []
+    for name, kind in units(schematic, simulated, SIGNAL[path][0], device):
+        lines.append(f"{indent}let h = {probe(path, name, kind)}")
+        lines.append(f'{indent}echo "{tag} {path}.x{device} {name} $&h"')
+    return lines
+
+
 def probe_lines(schematic, simulated):
     lines = []
     for path, (cell, devices) in SIGNAL.items():
         for device in devices.split():
-            for name, kind in units(schematic, simulated, cell, device):
-                lines.append(f"    let h = {probe(path, name, kind)}")
-                lines.append(f'    echo "unit {path}.x{device} {name} $&h"')
+            lines += echo_lines(schematic, simulated, "unit", path, device, "    ")
     return "\n".join(lines)
 
 
 def clamped_line(schematic, simulated):
-    path, device = CLAMPED
-    cell = SIGNAL[path][0]
-    lines = []
-    for name, kind in units(schematic, simulated, cell, device):
-        lines.append(f"let h = {probe(path, name, kind)}")
-        lines.append(f'echo "clamped {path}.x{device} {name} $&h"')
-    return "\n".join(lines)
+    return "\n".join(echo_lines(schematic, simulated, "clamped", *CLAMPED))
 
 
 def render(template, **fields):
@@ -178,20 +179,14 @@ def main(environ=None):
                       probes=probe_lines(schematic, simulated),
                       clamped=clamped_line(schematic, simulated))
         workdir.mkdir(parents=True, exist_ok=True)
-        spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), PDK, "libs.tech/ngspice/.spiceinit")
-        (workdir / ".spiceinit").write_text(spiceinit.read_text().rstrip("\n") + "\nset num_threads=1\n")
+        prepare_dir(workdir)
         (workdir / "headroom.sp").write_text(deck)
-        log = workdir / "headroom.log"
-        log.unlink(missing_ok=True)
-        done = subprocess.run(["ngspice", "-b", "headroom.sp", "-o", "headroom.log"], cwd=workdir,
-                              env=dict(os.environ, PDK=PDK, OMP_NUM_THREADS="1"),
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TIMEOUT_S)
-        text = log.read_text(errors="replace") if log.exists() else ""
-        if done.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
+        text = run_ngspice(workdir / "headroom.sp", TIMEOUT_S).read_text(errors="replace")
+        if re.search(r"^\s*Error", text, re.MULTILINE):
             tail = "\n".join(text.strip().splitlines()[-8:])
-            raise HeadroomError(f"ngspice failed ({done.returncode})\n{tail}")
+            raise HeadroomError(f"ngspice reported an error\n{tail}")
         worst, clamped, report = figures(text)
-    except (HeadroomError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+    except (HeadroomError, SimulationError, OSError, KeyError) as error:
         print(f"headroom: error: {error}", file=sys.stderr)
         return 1
     for line in report:
