@@ -20,7 +20,7 @@ cancels the Y-to-X offset, and a bias block feeds every block from one reference
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ccii.toml` at this revision, which simulates
+Every figure below comes from `signoff run signoff/ccii.toml` at 8c8a465, which simulates
 fcs_gain, fcs_fast, fcs_convey and bias from their extracted layout (capacitance only, parallel
 fingers merged) and the blocks not drawn yet from their schematics. Nothing comes from the model,
 which is not built yet. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V,
