@@ -1,5 +1,4 @@
 PDK_ROOT ?= /opt/pdk
-PYTHON_EXE ?= /opt/eda/bin/python3
 # the design is drawn for this kit alone, whatever the shell exports
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
@@ -10,9 +9,23 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := fcs_gain fcs_fast follower_load fcs_convey convey_bias bias trimdac zclamp integrator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics layout pex rules sim test crossings clean
+.PHONY: all venv netlists layout pex rules sim test crossings clean
 
 all: netlists
+
+# one virtual environment for the project's python, made from the machine's python3 (debian's python3-venv)
+SYSTEM_PYTHON ?= /usr/bin/python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -c 'import klayout.db, klayout.lay, matplotlib, numpy, pytest'
+	touch $@
 
 netlists: $(NETLISTS)
 	@for netlist in $(NETLISTS); do \
@@ -58,7 +71,7 @@ layout: $(GDS) $(PNG)
 
 # each Magic run in a folder of its own with its own HOME; the resistors get
 # the marker layers that Magic leaves out of the GDS (layout/marks.py)
-build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/marks.py
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/marks.py | $(VENV)/installed
 	@mkdir -p $(@D) build/layout
 	@set -e; \
 	work=$(CURDIR)/build/layout/$*; rm -rf $$work; mkdir -p $$work/home; \
@@ -70,14 +83,14 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/marks.py
 		echo "$<: errors in $$work/log" >&2; exit 1; \
 	fi; \
 	test -s $$work/$*.gds || { echo "$<: no GDS written" >&2; exit 1; }; \
-	$(PYTHON_EXE) layout/marks.py $$work/$*.gds; \
+	$(PYTHON) layout/marks.py $$work/$*.gds; \
 	mv $$work/$*.gds $@
 	@echo "layout $@"
 
 # the pictures in the readme, written from the gds
-doc/layout/%.png: build/gds/%.gds layout/png.py
+doc/layout/%.png: build/gds/%.gds layout/png.py | $(VENV)/installed
 	@mkdir -p $(@D)
-	$(PYTHON_EXE) layout/png.py $< $@
+	$(PYTHON) layout/png.py $< $@
 
 # magic's extraction of the drawn cells (capacitance only), with parallel fingers merged, which is
 # what signoff/ccii.toml simulates
@@ -85,26 +98,14 @@ PEX := $(DRAWN:%=build/pex/%.spice)
 
 pex: $(PEX)
 
-build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/pex.py
+build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/pex.py | $(VENV)/installed
 	@mkdir -p $(@D)
 	signoff extract signoff/$*.toml $*
-	python3 layout/pex.py build/extracted/$*.spice $@
+	$(PYTHON) layout/pex.py build/extracted/$*.spice $@
 
 # latch-up distance and wide-metal spacing, measured on every built cell
 rules: $(GDS)
-	$(PYTHON_EXE) layout/rules.py $(GDS)
-
-# cells/*.sch are written by tools/make_schematics.py, then saved once by xschem in its own form
-schematics:
-	@mkdir -p build/schematics
-	python3 tools/make_schematics.py build/schematics
-	@set -e; work=$$(mktemp -d $(CURDIR)/build/xschem.XXXXXX); mkdir -p $$work/.xschem; \
-	for cell in $(CELLS); do \
-		HOME=$$work $(XSCHEM) -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
-			--command "xschem saveas $(CURDIR)/cells/$$cell.sch schematic; exit" \
-			build/schematics/$$cell.sch >$$work/log 2>&1; \
-		test -s cells/$$cell.sch; \
-	done; rm -rf $$work
+	$(PYTHON) layout/rules.py $(GDS)
 
 sim: netlists
 	signoff sim signoff/ccii.toml channel --corner tt
@@ -112,16 +113,16 @@ sim: netlists
 # the sign-off configurations, every file in signoff/ but the included limits
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists layout pex rules
-	python3 -m pytest -q tests
+test: venv netlists layout pex rules
+	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
 # outside ci: each block's shortest bench at the range crossings, into doc/crossings.rst
-crossings: netlists
-	python3 tools/crossings.py
+crossings: venv netlists pex
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build

@@ -25,23 +25,8 @@ setplot noise1
 let in_pa_rthz = inoise_spectrum * 1e12
 print in_pa_rthz
 
-* contributions of the devices in cells still simulated from their schematic (a drawn cell is
-* extracted, and its devices are renumbered), referred to x by the transfer from ipd to v(z)
-let transfer = onoise_spectrum / inoise_spectrum
-echo "noise contributions at 1 MHz referred to x, pA/rtHz:"
-let part = onoise_n.xcore.xrails.xmf2.nsg13_hv_nmos / transfer * 1e12
-echo "  xrails.xmf2 $&part"
-let part = onoise_n.xcore.xrails.xmrp.nsg13_hv_pmos / transfer * 1e12
-echo "  xrails.xmrp $&part"
-let part = onoise_n.xcore.xfollower.xload.xmlp.nsg13_hv_nmos / transfer * 1e12
-echo "  xfollower.xload.xmlp $&part"
-let part = onoise_n.xcore.xfollower.xload.xmrp.nsg13_hv_pmos / transfer * 1e12
-echo "  xfollower.xload.xmrp $&part"
-let part = onoise_n.xcore.xclamp.xmcl.nsg13_hv_nmos / transfer * 1e12
-echo "  xclamp.xmcl $&part"
-let part = onoise_n.xcore.xclamp.xmcs.nsg13_hv_pmos / transfer * 1e12
-echo "  xclamp.xmcs $&part"
-let part = onoise_rpd / transfer * 1e12
-echo "  photodiode shunt rpd $&part"
+* every device's noise for the post script, which lists the largest referred to x
+set filetype=ascii
+write noise_parts.raw all
 .endc
 .end

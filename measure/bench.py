@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from .loop import phase_margin, tian_loop_gain
+from .noise import print_noise
 from .settling import outside_window, ramp_end, settling_time
 from .staircase import CODES, trim_steps
 from .wrdata import MeasureError, read_columns
@@ -113,7 +114,8 @@ def print_cmloop(folder):
             print(f"cgm_loop_gain = {largest_gain(folder / f'cmloop_{probe}_{light}.txt', f'v{probe}'):.6g}")
 
 
-BENCHES = {"pm": print_pm, "startup": print_startup, "trimdac": print_trimdac, "cmloop": print_cmloop}
+BENCHES = {"pm": print_pm, "startup": print_startup, "trimdac": print_trimdac, "cmloop": print_cmloop,
+           "noise": print_noise}
 
 
 def main(argv=None, environ=None):

@@ -25,6 +25,8 @@ SIGNAL = {
     "xconvey": ("fcs_convey", "mn1 mn2 mcnx mcnz mtn mmid mp1 mp2 mcpx mcpz mtp"),
 }
 CLAMPED = ("xconvey", "mcpz")
+# the z-side conveying pair, which a weak z-side cascode pushes out of saturation
+Z_PAIR = "xconvey.xmp2"
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 
@@ -121,7 +123,7 @@ def render(template, **fields):
 
 
 def figures(log_text):
-    """headroom_v over the four cases and cascode_clamped_v, from the echoed units"""
+    """headroom_v over the four cases, cascode_clamped_v and z_pair_v, from the echoed units"""
     cases = {}
     clamped = []
     case = None
@@ -150,12 +152,15 @@ def figures(log_text):
         raise HeadroomError(f"{len(cases)} cases with units, 4 expected")
     if not clamped:
         raise HeadroomError("no clamped cascode in the log")
+    if any(Z_PAIR not in devices for devices in cases.values()):
+        raise HeadroomError(f"a case without {Z_PAIR}")
+    z_pair = min(devices[Z_PAIR] for devices in cases.values())
     report = []
     for name, devices in cases.items():
         device = min(devices, key=devices.get)
         report.append(f"{name}: tightest {device} {devices[device]:.4f} V")
     worst = min(min(devices.values()) for devices in cases.values())
-    return worst, min(clamped), report
+    return worst, min(clamped), z_pair, report
 
 
 def main(environ=None):
@@ -185,7 +190,7 @@ def main(environ=None):
         if re.search(r"^\s*Error", text, re.MULTILINE):
             tail = "\n".join(text.strip().splitlines()[-8:])
             raise HeadroomError(f"ngspice reported an error\n{tail}")
-        worst, clamped, report = figures(text)
+        worst, clamped, z_pair, report = figures(text)
     except (HeadroomError, SimulationError, OSError, KeyError) as error:
         print(f"headroom: error: {error}", file=sys.stderr)
         return 1
@@ -193,6 +198,7 @@ def main(environ=None):
         print(f"headroom: {line}", file=sys.stderr)
     print(f"headroom_v = {worst:.6g}")
     print(f"cascode_clamped_v = {clamped:.6g}")
+    print(f"z_pair_v = {z_pair:.6g}")
     return 0
 
 

@@ -6,12 +6,14 @@ CASES = ["case z 1.2 V, photocurrent 0 A", "case z 1.2 V, photocurrent 50u A",
          "case z 1.75 V, photocurrent 0 A", "case z 1.75 V, photocurrent 50u A"]
 
 
-def log(values, clamped=(0.05,)):
+def log(values, clamped=(0.05,), z_pair=(0.3, 0.3, 0.3, 0.3)):
     lines = []
-    for case, pairs in zip(CASES, values):
+    for case, pairs, pair_value in zip(CASES, values, z_pair):
         lines.append(case)
         for device, unit, value in pairs:
             lines.append(f"unit {device} {unit} {value}")
+        if pair_value is not None:
+            lines.append(f"unit xconvey.xmp2 x9 {pair_value}")
     lines += [f"clamped xconvey.xmcpz x{n} {value}" for n, value in enumerate(clamped)]
     return "\n".join(lines)
 
@@ -19,21 +21,29 @@ def log(values, clamped=(0.05,)):
 def test_worst_over_cases_and_units_in_either_order():
     low = [("xgain.xmn1", "x1", 0.3), ("xgain.xmn1", "x2", 0.12), ("xconvey.xmtp", "x3", 0.2)]
     for pairs in (low, low[::-1]):
-        worst, clamped, report = figures(log([pairs, [("a", "x1", 0.4)], [("a", "x1", 0.5)], [("a", "x1", 0.6)]],
-                                             clamped=(0.07, 0.03)))
+        worst, clamped, _, report = figures(log([pairs, [("a", "x1", 0.4)], [("a", "x1", 0.5)], [("a", "x1", 0.6)]],
+                                                clamped=(0.07, 0.03)))
         assert worst == pytest.approx(0.12)
         assert clamped == pytest.approx(0.03)
         assert "tightest xgain.xmn1 0.1200" in report[0]
 
 
 def test_negative_headroom_is_kept_negative():
-    worst, _, _ = figures(log([[("a", "x1", -0.13)]] + [[("a", "x1", 0.2)]] * 3))
+    worst, _, _, _ = figures(log([[("a", "x1", -0.13)]] + [[("a", "x1", 0.2)]] * 3))
     assert worst == pytest.approx(-0.13)
+
+
+def test_z_pair_is_its_least_over_the_cases_in_either_order():
+    for values in ((0.15, -0.007, 0.09, 0.2), (0.2, 0.09, -0.007, 0.15)):
+        worst, _, z_pair, _ = figures(log([[("a", "x1", 0.2)]] * 4, z_pair=values))
+        assert z_pair == pytest.approx(-0.007)
+        assert worst == pytest.approx(-0.007)
 
 
 @pytest.mark.parametrize("text", [
     log([[("a", "x1", 0.2)]] * 3),
     log([[("a", "x1", 0.2)]] * 4, clamped=()),
+    log([[("a", "x1", 0.2)]] * 4, z_pair=(0.3, 0.3, None, 0.3)),
     log([[("a", "x1", 0.2)]] * 4).replace("0.2", "nan", 1),
     log([[("a", "x1", 0.2)]] * 4).replace(" 0.2", "", 1),
     "",

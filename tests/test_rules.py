@@ -1,14 +1,14 @@
 """layout/rules.py on the gds cases that tools/make_rule_cases.py writes into tests/cases/"""
-import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+PYTHON = sys.executable
 
 
 @pytest.fixture(scope="module", autouse=True)

@@ -1,4 +1,4 @@
-"""Writes the GDS cases of tests/test_rules.py into tests/cases/ (run with $PYTHON_EXE; the tests
+"""Writes the GDS cases of tests/test_rules.py into tests/cases/ (run with the project venv; the tests
 run it first, and the cases are not committed).
 
 Each case is a small top cell with one substrate tie and the shapes of one rule,

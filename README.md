@@ -27,7 +27,7 @@ which is not built yet. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_
 -40 C) and ff_cold (3.6 V, -40 C). Where a bench runs at 0 and 50 uA of photocurrent, the worse
 value is given. The same rows on the schematic, and the cause of every move of more than 5 %, are
 in doc/design_notes.rst. The runs at the crossings of the ranges are in doc/crossings.rst, written
-by `make crossings` on the schematic before the layout.
+by `make crossings` with the same extracted cells.
 
 | row | worst value | limit | where | status |
 |---|---|---|---|---|
@@ -54,6 +54,7 @@ by `make crossings` on the schematic before the layout.
 | overload (own row) | 0.495 V | 0.485 to 0.515 V | ss_hot | met |
 | headroom (own row) | 0.087 V | at least 0.1 V | ss_hot, conveyor pmos tail | missed |
 | headroom_clamped (own row) | 0.051 V | at least 0 V | ss_hot | met |
+| z_pair_saturation (own row) | 0.095 V | at least 0 V | ff_cold, from `signoff sim signoff/ccii.toml headroom` on the extracted core, not yet from a full run | met |
 | clamp_leakage (own row) | 4.6 nA | at most 10 nA | ss_hot, z at 1.75 V | met |
 | clamp_onset (own row) | 1.97 V | at most 2.0 V | ss_cold | met |
 | cm_phase_margin (own row) | 46.7 deg | at least 45 deg | ff_cold, rn follower | met |
@@ -106,16 +107,18 @@ ranges allow beyond the four of the sign-off (ss at 3.0 V and -40 C with typical
 ff_cold) and writes doc/crossings.rst.
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides xschem,
-ngspice, Magic, a Python with the klayout module (PYTHON_EXE) and the IHP SG13G2 kit under
-PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+ngspice, Magic, Debian's python3 with python3-venv and the IHP SG13G2 kit under PDK_ROOT.
+`make venv` (which every target that runs Python calls) puts the packages of requirements.txt into
+build/venv, and the tests, the layout scripts and signoff's post commands run that interpreter.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| cells/ | leaf blocks as xschem schematics, written by tools/make_schematics.py (`make schematics`) |
+| cells/ | leaf blocks as xschem schematics, the sources, edited in xschem or as text, with the reasons for the sizes as notes beside the devices |
 | layout/ | Magic scripts of the drawn cells, their drawing primitives, and the scripts that mark, extract, picture and check the GDS |
-| tools/ | the script that lays out the schematics, with the device sizes and their reasons, the crossings runner, and the writer of the rule-script test cases |
+| tools/ | the crossings runner and the writer of the rule-script test cases |
 | netlist/ | hand-written SPICE levels: follower, ccii_core, ccii_channel |
 | benches/ | ngspice testbenches, one per figure group |
 | trim/ | production trim procedure (successive approximation over the code) |
@@ -123,7 +126,7 @@ PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 | crossings/ | configuration of the crossing corners, run by `make crossings` |
 | doc/ | design review, design notes, crossings, and the layout pictures (doc/layout/, written by `make layout`) |
 | tests/ | unit tests of the trim procedure and of the bench measurements, their cases, and the planted faults |
-| measure/ | measurements of the pm, startup, trimdac and cmloop benches, run by signoff after each deck, and the headroom command |
+| measure/ | measurements of the pm, startup, trimdac, cmloop and noise benches, run by signoff after each deck, and the headroom command |
 
 ## Ports
 
