@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := fcs_gain fcs_fast follower_load fcs_convey convey_bias bias trimdac zclamp integrator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlists layout pex rules sim test crossings clean
+.PHONY: all venv model netlists layout pex rules sim test crossings clean
 
 all: netlists
 
@@ -107,13 +107,20 @@ build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/pex.py | $(VENV)
 rules: $(GDS)
 	$(PYTHON) layout/rules.py $(GDS)
 
+# the verilog-a model, compiled for ngspice's osdi
+model: build/model/ccii.osdi
+
+build/model/ccii.osdi: model/ccii.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 sim: netlists
 	signoff sim signoff/ccii.toml channel --corner tt
 
 # the sign-off configurations, every file in signoff/ but the included limits
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: venv netlists layout pex rules
+test: venv netlists model layout pex rules
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \

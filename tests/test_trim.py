@@ -1,10 +1,13 @@
 import re
+import shutil
 from pathlib import Path
 
 import pytest
 
 from trim import (LogError, TrimResult, deck_name, format_figures, main, read_offset,
                   render_deck, run_sample, search_code, worst_sample)
+from trim import bench as trim_bench
+from trim.nodeset import write_nodeset
 
 CASES = Path(__file__).parent / "cases"
 EPSILON = 1e-9
@@ -223,3 +226,60 @@ def test_singular_then_transient_fallback_failing_fails(tmp_path):
     path.write_text(broken)
     with pytest.raises(LogError, match="singular matrix"):
         read_offset(path, 27.0)
+
+
+# starting guess of the later decks
+
+def test_nodeset_from_an_operating_point(tmp_path):
+    out = write_nodeset(CASES / "trim_op.raw", tmp_path / "nodeset.inc")
+    assert out.read_text().splitlines() == [".nodeset v(vdd)=3.3", ".nodeset v(xcore.xbias.vb2)=2.25123457",
+                                            ".nodeset v(x)=1.49987654"]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("\t1.499876543210000e+00", "\t1.4998x"),
+    ("No. Points: 1", "No. Points: 2"),
+    ("No. Variables: 5", "No. Variables: 6"),
+    ("Values:\n", ""),
+    ("\t1.499876543210000e+00", "\tnan"),
+])
+def test_garbled_operating_point_fails(tmp_path, old, new):
+    text = (CASES / "trim_op.raw").read_text()
+    assert old in text
+    (tmp_path / "op.raw").write_text(text.replace(old, new))
+    with pytest.raises(LogError):
+        write_nodeset(tmp_path / "op.raw", tmp_path / "nodeset.inc")
+
+
+def test_missing_operating_point_fails(tmp_path):
+    with pytest.raises(LogError, match="cannot read"):
+        write_nodeset(tmp_path / "none.raw", tmp_path / "nodeset.inc")
+
+
+def test_deck_with_nodeset_includes_it_last():
+    lines = render_deck(32, "/h.spice", "/n.spice", None, None, "/w/nodeset.inc").splitlines()
+    includes = [line for line in lines if line.startswith(".include")]
+    assert includes[-1] == ".include /w/nodeset.inc"
+    assert "write op_code32.raw all" in lines
+
+
+def test_later_decks_at_the_trim_temperature_start_from_the_first(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(deck, timeout=None):
+        decks.append(deck.read_text())
+        shutil.copy(CASES / "trim_op.raw", deck.with_suffix(".raw"))
+        log = deck.with_suffix(".log")
+        temperature = -40 if "_tm40" in deck.name else 27
+        log.write_text(f"Doing analysis at TEMP = {temperature}.000000 and TNOM = 27.000000\n"
+                       "offset_mv = 1.000000e-01\n")
+        return log
+
+    monkeypatch.setattr(trim_bench, "run_ngspice", fake_run)
+    measure = trim_bench.make_measure("/h.spice", "/n.spice", tmp_path, 27.0)
+    measure(32)
+    measure(48)
+    measure(48, -40.0)
+    assert "nodeset.inc" not in decks[0]
+    assert f".include {tmp_path / 'nodeset.inc'}" in decks[1]
+    assert "nodeset.inc" not in decks[2]

@@ -5,6 +5,7 @@ from pathlib import Path
 from string import Template
 
 from .logs import LogError, read_offset
+from .nodeset import write_nodeset
 from .search import CODE_MAX, run_sample
 
 REPO = Path(__file__).resolve().parent.parent
@@ -31,7 +32,7 @@ def temperature_line(temperature):
     return "" if temperature is None else f".temp {temperature:g}"
 
 
-def render_deck(code, header, netlist, temperature=None, includes=None):
+def render_deck(code, header, netlist, temperature=None, includes=None, nodeset=None):
     if not 0 <= code <= CODE_MAX:
         raise ValueError(f"trim code {code} is outside 0..{CODE_MAX}")
     if includes is None:
@@ -40,8 +41,9 @@ def render_deck(code, header, netlist, temperature=None, includes=None):
     return Template(TEMPLATE.read_text()).substitute(
         header=header,
         netlist=netlist,
-        includes="\n".join(f".include {path}" for path in includes),
+        includes="\n".join(f".include {path}" for path in [*includes, *([nodeset] if nodeset else [])]),
         temperature=temperature_line(temperature),
+        raw=Path(deck_name(code, temperature)).with_suffix(".raw").name,
         **levels)
 
 
@@ -82,11 +84,19 @@ def run_ngspice(deck, timeout=TIMEOUT_S):
 
 
 def make_measure(header, netlist, workdir, temperature=None, includes=None):
+    # at the trim temperature the first operating point may need the transient fallback, so its node
+    # voltages are kept as the .nodeset of the sample's later decks at that temperature, which then
+    # converge by gmin stepping; the solution is the same, only the starting guess differs
+    seed = []
+
     def measure(code, drift_temperature=None):
         deck = Path(workdir, deck_name(code, drift_temperature))
-        deck.write_text(render_deck(code, header, netlist, drift_temperature, includes))
+        nodeset = seed[0] if seed and drift_temperature is None else None
+        deck.write_text(render_deck(code, header, netlist, drift_temperature, includes, nodeset))
         expected = temperature if drift_temperature is None else drift_temperature
         value = read_offset(run_ngspice(deck), expected)
+        if not seed and drift_temperature is None:
+            seed.append(write_nodeset(deck.with_suffix(".raw"), Path(workdir, "nodeset.inc")))
         print(f"trim: {deck.stem} {value:+.4f} mV", file=sys.stderr)
         return value
 
