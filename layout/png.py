@@ -8,9 +8,10 @@ import klayout.lay as lay
 SHOWN = {(1, 0), (5, 0), (31, 0), (14, 0), (8, 0), (10, 0), (30, 0), (50, 0), (28, 0), (36, 0)}
 
 
-def draw(gds, png, width=700):
+def view_of(gds):
+    """A layout view of a GDS with the kit's colours and the layers above only."""
     view = lay.LayoutView()
-    view.load_layout(gds, True)
+    view.load_layout(str(gds), True)
     props = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
     view.load_layer_props(props)
     for node in view.each_layer():
@@ -19,6 +20,11 @@ def draw(gds, png, width=700):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.max_hier()
+    return view
+
+
+def draw(gds, png, width=700):
+    view = view_of(gds)
     view.zoom_fit()
     box = view.box()
     height = max(200, int(width * box.height() / box.width()))

@@ -12,6 +12,8 @@ from pathlib import Path
 
 from trim.bench import SimulationError, prepare_dir, run_ngspice
 
+from .spice import command_paths, logical_lines
+
 REPO = Path(__file__).resolve().parent.parent
 TEMPLATE = REPO / "benches" / "headroom.sp"
 INCLUDES = ("netlist/follower.spice", "netlist/ccii_core.spice", "benches/core_fixture.inc")
@@ -37,13 +39,7 @@ class HeadroomError(Exception):
 def subcircuits(text):
     """{name: [(instance, nets, model, params)]} of the mos instances of every subcircuit"""
     cells, current = {}, None
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
+    for line in logical_lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -165,13 +161,10 @@ def figures(log_text):
 
 def main(environ=None):
     environ = os.environ if environ is None else environ
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not environ.get(name)]
-    if missing:
-        print(f"headroom: error: {', '.join(missing)} not set", file=sys.stderr)
+    paths = command_paths(environ, "headroom")
+    if paths is None:
         return 2
-    header = Path(environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
-    workdir = Path(environ["SIGNOFF_DIR"]).resolve()
+    header, netlist, workdir = paths
     try:
         schematic = {}
         for path in sorted((REPO / "build" / "netlist").glob("*.spice")):

@@ -2,6 +2,7 @@ import math
 import re
 from pathlib import Path
 
+from .spice import logical_lines
 from .wrdata import NUMBER, MeasureError
 
 # the device totals must add up to the output noise within this share of its power
@@ -118,13 +119,7 @@ def read_subcircuits(texts):
     cells = {"": []}
     current = ""
     for text in texts:
-        lines = []
-        for line in text.splitlines():
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-        for line in lines:
+        for line in logical_lines(text):
             words = line.split()
             if not words or words[0].startswith("*"):
                 continue

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from measure.headroom import render
+from measure.spice import command_paths
 from measure.wrdata import MeasureError, read_columns
 from trim.bench import SimulationError, prepare_dir, run_ngspice
 
@@ -157,14 +158,10 @@ def report(parameters, transistors, model):
 
 def main(environ=None):
     environ = os.environ if environ is None else environ
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-               if not environ.get(name)]
-    if missing:
-        print(f"model: error: {', '.join(missing)} not set", file=sys.stderr)
+    paths = command_paths(environ, "model", ("SIGNOFF_VDD",))
+    if paths is None:
         return 2
-    header = Path(environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
-    workdir = Path(environ["SIGNOFF_DIR"]).resolve()
+    header, netlist, workdir = paths
     temperature = environ.get("SIGNOFF_TEMP")
     yv = environ.get("SIGNOFF_YV", "1.5")
     try:

@@ -4,6 +4,8 @@ import sys
 from pathlib import Path
 from string import Template
 
+from measure.spice import command_paths
+
 from .logs import LogError, read_offset
 from .nodeset import write_nodeset
 from .search import CODE_MAX, run_sample
@@ -112,11 +114,11 @@ def format_figures(result):
 
 def main(environ=None):
     environ = os.environ if environ is None else environ
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-               if not environ.get(name)]
-    if missing:
-        print(f"trim: error: {', '.join(missing)} not set", file=sys.stderr)
+    # ngspice runs inside the work folder, so every include must be absolute
+    paths = command_paths(environ, "trim")
+    if paths is None:
         return 2
+    header, netlist, workdir = paths
     try:
         temperature = float(environ["SIGNOFF_TEMP"]) if environ.get("SIGNOFF_TEMP") else None
     except ValueError:
@@ -124,10 +126,6 @@ def main(environ=None):
               file=sys.stderr)
         return 2
 
-    # ngspice runs inside the work folder, so every include must be absolute
-    header = Path(environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
-    workdir = Path(environ["SIGNOFF_DIR"]).resolve()
     corner, seed, vdd = (environ.get(name, "?") for name in
                          ("SIGNOFF_CORNER", "SIGNOFF_SEED", "SIGNOFF_VDD"))
     print(f"trim: corner {corner}, seed {seed}, {environ.get('SIGNOFF_TEMP', '?')} C, {vdd} V",
