@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := fcs_gain fcs_fast follower_load fcs_convey convey_bias bias trimdac zclamp integrator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv model netlists layout pex rules sim test crossings clean
+.PHONY: all venv model netlists layout pex rules sim test crossings yield clean
 
 all: netlists
 
@@ -130,6 +130,10 @@ test: venv netlists model layout pex rules
 # outside ci: each block's shortest bench at the range crossings, into doc/crossings.rst
 crossings: venv netlists pex
 	$(PYTHON) tools/crossings.py
+
+# outside ci: the trim procedure on 1000 mismatch draws of the model, into doc/trim_yield.rst
+yield: venv model netlists layout pex
+	$(PYTHON) tools/trim_yield.py
 
 clean:
 	rm -rf build

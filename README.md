@@ -20,11 +20,13 @@ cancels the Y-to-X offset, and a bias block feeds every block from one reference
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ccii.toml` at 8c8a465, which simulates
-fcs_gain, fcs_fast, fcs_convey and bias from their extracted layout (capacitance only, parallel
-fingers merged) and the blocks not drawn yet from their schematics. The model rows compare the
-Verilog-A model, with its parameters fitted at each corner, against the same core. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V,
--40 C) and ff_cold (3.6 V, -40 C). Where a bench runs at 0 and 50 uA of photocurrent, the worse
+The production trim on 1000 draws of the model is recorded in doc/trim_yield.rst
+(`make yield`, every draw within 0.5 mV). Every figure below comes from `signoff run signoff/ccii.toml` in the CI run of 1cfd47d on
+a clean clone, which simulates fcs_gain, fcs_fast, fcs_convey and bias from their extracted layout
+(capacitance only, parallel fingers merged) and the blocks not drawn yet from their schematics. The
+model rows compare the Verilog-A model, with its parameters fitted at each corner, against the same
+core. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C) and ff_cold
+(3.6 V, -40 C). Where a bench runs at 0 and 50 uA of photocurrent, the worse
 value is given. The same rows on the schematic, and the cause of every move of more than 5 %, are
 in doc/design_notes.rst. The runs at the crossings of the ranges are in doc/crossings.rst, written
 by `make crossings` with the same extracted cells.
@@ -47,15 +49,15 @@ by `make crossings` with the same extracted cells.
 | trim_reach_high | 17.7 mV | at least 15.5 mV | ff_cold, 27 C, 3.3 V | met |
 | trim_step_max | 0.664 mV | at most 0.75 mV | ss, 27 C, 3.3 V | met |
 | trim_step_min | 0.570 mV | at least 0.25 mV | ff, 27 C, 3.3 V | met |
-| model_bandwidth | -7.8 % | within 15 % | ff_cold, from `signoff sim signoff/ccii.toml model` (model against the extracted core), not yet from a full run | met |
+| model_bandwidth | -7.8 % | within 15 % | ff_cold (-7.3 to -7.8 % over the corners), model against the extracted core | met |
 | z_offset_nominal (own row) | -0.0125 uA | within 0.05 uA | ff_cold | met |
 | z_offset_sigma (own row) | 0.111 uA | at most 0.1 uA | tt, 25 samples | missed |
 | g_hf_sigma (own row) | 2.9 % | at most 3 % | tt, 25 samples | met |
-| model_trim_step (own row) | 0.673 mV | 0.25 to 0.75 mV | largest step of the model's trim transfer, ss, 27 C, 3.3 V, not yet from a full run | met |
+| model_trim_step (own row) | 0.673 mV | 0.25 to 0.75 mV | ss, 27 C, 3.3 V, largest step of the model's own trim transfer | met |
 | overload (own row) | 0.495 V | 0.485 to 0.515 V | ss_hot | met |
 | headroom (own row) | 0.087 V | at least 0.1 V | ss_hot, conveyor pmos tail | missed |
 | headroom_clamped (own row) | 0.051 V | at least 0 V | ss_hot | met |
-| z_pair_saturation (own row) | 0.095 V | at least 0 V | ff_cold, from `signoff sim signoff/ccii.toml headroom` on the extracted core, not yet from a full run | met |
+| z_pair_saturation (own row) | 0.095 V | at least 0 V | ff_cold, z-side conveying pair | met |
 | clamp_leakage (own row) | 4.6 nA | at most 10 nA | ss_hot, z at 1.75 V | met |
 | clamp_onset (own row) | 1.97 V | at most 2.0 V | ss_cold | met |
 | cm_phase_margin (own row) | 46.7 deg | at least 45 deg | ff_cold, rn follower | met |
@@ -64,7 +66,7 @@ by `make crossings` with the same extracted cells.
 | offset_drift | 0.86 mV | at most 1 mV | tt, 25 samples | met, stretch |
 
 The rows not met, the crossing that misses (the clamp at ff, 3.0 V, 125 C), and every part of the
-specification not built yet (the model, the loop bench at 50 uA) are listed in signoff/pending,
+specification not built yet (the loop bench at 50 uA) are listed in signoff/pending,
 which CI prints.
 
 ## Layout
@@ -119,7 +121,7 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 |---|---|
 | cells/ | leaf blocks as xschem schematics, the sources, edited in xschem or as text, with the reasons for the sizes as notes beside the devices |
 | layout/ | Magic scripts of the drawn cells, their drawing primitives, and the scripts that mark, extract, picture and check the GDS |
-| tools/ | the crossings runner and the writer of the rule-script test cases |
+| tools/ | the crossings runner, the trim-yield record of the model (`make yield`), and the writer of the rule-script test cases |
 | netlist/ | hand-written SPICE levels: follower, ccii_core, ccii_channel |
 | benches/ | ngspice testbenches, one per figure group |
 | trim/ | production trim procedure (successive approximation over the code) |
