@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := fcs_gain fcs_fast follower_load fcs_convey convey_bias bias trimdac zclamp integrator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv model netlists layout pex rules sim test crossings yield clean
+.PHONY: all venv model netlists layout pex rules sim test crossings yield datasheet clean
 
 all: netlists
 
@@ -134,6 +134,14 @@ crossings: venv netlists pex
 # outside ci: the trim procedure on 1000 mismatch draws of the model, into doc/trim_yield.rst
 yield: venv model netlists layout pex
 	$(PYTHON) tools/trim_yield.py
+
+# outside ci: the datasheet's curves from signoff sim runs in build/datasheet/, and its figure
+# table from the spec/values.csv of a whole signoff run, into doc/datasheet/
+DATASHEET_RUN ?= build/signoff/ccii/spec
+DATASHEET_RUN_NAME ?= the last signoff run signoff/ccii.toml of this checkout
+datasheet: venv netlists model layout pex
+	$(PYTHON) tools/datasheet_plots.py
+	$(PYTHON) tools/datasheet_table.py $(DATASHEET_RUN) "$(DATASHEET_RUN_NAME)"
 
 clean:
 	rm -rf build

@@ -27,6 +27,10 @@ meas tran zbefore find v(z) at=245n
 meas tran zafter find v(z) at=401n
 meas tran rbefore find v(replica) at=245n
 meas tran rafter find v(replica) at=401n
+* waveform for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata channel.txt v(z) v(rst)
 let charge = 20u * 100n
 let creplica = charge / (rafter - rbefore)
 let swing = zafter - zbefore

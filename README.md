@@ -20,7 +20,8 @@ cancels the Y-to-X offset, and a bias block feeds every block from one reference
 
 ## Results
 
-The production trim on 1000 draws of the model is recorded in doc/trim_yield.rst
+The datasheet, doc/datasheet.rst, describes the macro with its pins, figures, curves, trim procedure
+and model. The production trim on 1000 draws of the model is recorded in doc/trim_yield.rst
 (`make yield`, every draw within 0.5 mV). Every figure below comes from `signoff run signoff/ccii.toml` in the CI run of 1cfd47d on
 a clean clone, which simulates fcs_gain, fcs_fast, fcs_convey and bias from their extracted layout
 (capacitance only, parallel fingers merged) and the blocks not drawn yet from their schematics. The
@@ -121,13 +122,13 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 |---|---|
 | cells/ | leaf blocks as xschem schematics, the sources, edited in xschem or as text, with the reasons for the sizes as notes beside the devices |
 | layout/ | Magic scripts of the drawn cells, their drawing primitives, and the scripts that mark, extract, picture and check the GDS |
-| tools/ | the crossings runner, the trim-yield record of the model (`make yield`), and the writer of the rule-script test cases |
+| tools/ | the crossings runner, the trim-yield record of the model (`make yield`), the datasheet's plots and figure table (`make datasheet`), and the writer of the rule-script test cases |
 | netlist/ | hand-written SPICE levels: follower, ccii_core, ccii_channel |
 | benches/ | ngspice testbenches, one per figure group |
 | trim/ | production trim procedure (successive approximation over the code) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, run by `make crossings` |
-| doc/ | design review, design notes, crossings, and the layout pictures (doc/layout/, written by `make layout`) |
+| doc/ | the datasheet (doc/datasheet.rst, its plots in doc/datasheet/), design review, design notes, crossings, the trim-yield record, and the layout pictures (doc/layout/, written by `make layout`) |
 | tests/ | unit tests of the trim procedure and of the bench measurements, their cases, and the planted faults |
 | model/ | the Verilog-A model (ccii.va, compiled by `make model` with OpenVAF), its wrapper in the core's place, and the model bench that fits its parameters and compares it with the transistors |
 | measure/ | measurements of the pm, startup, trimdac, cmloop and noise benches, run by signoff after each deck, and the headroom command |
