@@ -10,13 +10,13 @@ import re
 import sys
 from pathlib import Path
 
-from trim.bench import SimulationError, prepare_dir, run_ngspice
+from trim.bench import CORE_INCLUDES, SimulationError, prepare_dir, run_ngspice
 
 from .spice import command_paths, logical_lines
 
 REPO = Path(__file__).resolve().parent.parent
 TEMPLATE = REPO / "benches" / "headroom.sp"
-INCLUDES = ("netlist/follower.spice", "netlist/ccii_core.spice", "benches/core_fixture.inc")
+INCLUDES = (*CORE_INCLUDES, "benches/core_fixture.inc")
 TIMEOUT_S = 900
 
 # the signal devices, by the instance path of their cell in the core and their schematic name
@@ -180,9 +180,6 @@ def main(environ=None):
         prepare_dir(workdir)
         (workdir / "headroom.sp").write_text(deck)
         text = run_ngspice(workdir / "headroom.sp", TIMEOUT_S).read_text(errors="replace")
-        if re.search(r"^\s*Error", text, re.MULTILINE):
-            tail = "\n".join(text.strip().splitlines()[-8:])
-            raise HeadroomError(f"ngspice reported an error\n{tail}")
         worst, clamped, z_pair, report = figures(text)
     except (HeadroomError, SimulationError, OSError, KeyError) as error:
         print(f"headroom: error: {error}", file=sys.stderr)

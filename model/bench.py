@@ -5,14 +5,13 @@ from pathlib import Path
 from measure.headroom import render
 from measure.spice import command_paths
 from measure.wrdata import MeasureError, read_columns
-from trim.bench import SimulationError, prepare_dir, run_ngspice
+from trim.bench import CORE_INCLUDES, SimulationError, prepare_dir, run_ngspice
 
 from . import fit
 
 REPO = Path(__file__).resolve().parent.parent
 OSDI = REPO / "build" / "model" / "ccii.osdi"
 WRAPPER = REPO / "model" / "ccii_core.spice"
-CORE_INCLUDES = ("netlist/follower.spice", "netlist/ccii_core.spice")
 TIMEOUT_S = 900
 
 # photodiode model at x, as in the benches
@@ -24,12 +23,7 @@ CODES = 64
 def run_deck(template, workdir, name, **fields):
     deck = workdir / f"{name}.sp"
     deck.write_text(render((REPO / template).read_text(), **fields))
-    log = run_ngspice(deck, TIMEOUT_S)
-    text = log.read_text(errors="replace")
-    for line in text.splitlines():
-        if line.strip().lower().startswith("error"):
-            raise SimulationError(f"{deck.name}: {line.strip()}")
-    return text
+    run_ngspice(deck, TIMEOUT_S)
 
 
 def complex_column(columns, name):

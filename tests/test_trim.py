@@ -257,7 +257,7 @@ def test_missing_operating_point_fails(tmp_path):
 
 
 def test_deck_with_nodeset_includes_it_last():
-    lines = render_deck(32, "/h.spice", "/n.spice", None, None, "/w/nodeset.inc").splitlines()
+    lines = render_deck(32, "/h.spice", "/n.spice", None, None, "/w/nodeset.inc", save_raw=True).splitlines()
     includes = [line for line in lines if line.startswith(".include")]
     assert includes[-1] == ".include /w/nodeset.inc"
     assert "write op_code32.raw all" in lines
@@ -281,5 +281,7 @@ def test_later_decks_at_the_trim_temperature_start_from_the_first(tmp_path, monk
     measure(48)
     measure(48, -40.0)
     assert "nodeset.inc" not in decks[0]
+    assert "write op_code32.raw all" in decks[0]
+    assert "write" not in decks[1] and "write" not in decks[2]
     assert f".include {tmp_path / 'nodeset.inc'}" in decks[1]
     assert "nodeset.inc" not in decks[2]

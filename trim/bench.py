@@ -34,7 +34,7 @@ def temperature_line(temperature):
     return "" if temperature is None else f".temp {temperature:g}"
 
 
-def render_deck(code, header, netlist, temperature=None, includes=None, nodeset=None):
+def render_deck(code, header, netlist, temperature=None, includes=None, nodeset=None, save_raw=False):
     if not 0 <= code <= CODE_MAX:
         raise ValueError(f"trim code {code} is outside 0..{CODE_MAX}")
     if includes is None:
@@ -45,8 +45,13 @@ def render_deck(code, header, netlist, temperature=None, includes=None, nodeset=
         netlist=netlist,
         includes="\n".join(f".include {path}" for path in [*includes, *([nodeset] if nodeset else [])]),
         temperature=temperature_line(temperature),
-        raw=Path(deck_name(code, temperature)).with_suffix(".raw").name,
+        save=raw_lines(deck_name(code, temperature)) if save_raw else "",
         **levels)
+
+
+def raw_lines(deck):
+    # node voltages of the operating point, the starting guess of the sample's later decks
+    return f"set filetype=ascii\nwrite {Path(deck).with_suffix('.raw').name} all"
 
 
 def prepare_dir(workdir):
@@ -82,6 +87,12 @@ def run_ngspice(deck, timeout=TIMEOUT_S):
         detail = log.read_text(errors="replace") if log.exists() else done.stderr
         tail = "\n".join(detail.strip().splitlines()[-8:])
         raise SimulationError(f"{deck.name}: ngspice exited with {done.returncode}\n{tail}")
+
+    # ngspice goes on after many errors and still exits 0
+    errors = [line.strip() for line in log.read_text(errors="replace").splitlines()
+              if line.strip().lower().startswith("error")]
+    if errors:
+        raise SimulationError(f"{deck.name}: ngspice reported an error: {errors[0]}")
     return log
 
 
@@ -94,10 +105,11 @@ def make_measure(header, netlist, workdir, temperature=None, includes=None):
     def measure(code, drift_temperature=None):
         deck = Path(workdir, deck_name(code, drift_temperature))
         nodeset = seed[0] if seed and drift_temperature is None else None
-        deck.write_text(render_deck(code, header, netlist, drift_temperature, includes, nodeset))
+        first = not seed and drift_temperature is None
+        deck.write_text(render_deck(code, header, netlist, drift_temperature, includes, nodeset, first))
         expected = temperature if drift_temperature is None else drift_temperature
         value = read_offset(run_ngspice(deck), expected)
-        if not seed and drift_temperature is None:
+        if first:
             seed.append(write_nodeset(deck.with_suffix(".raw"), Path(workdir, "nodeset.inc")))
         print(f"trim: {deck.stem} {value:+.4f} mV", file=sys.stderr)
         return value

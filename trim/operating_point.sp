@@ -48,8 +48,6 @@ optran 1 1 1 5n 100u 0
 op
 let offset_mv = (v(x)-v(y))*1000
 print offset_mv
-* node voltages, the starting guess of the sample's later decks
-set filetype=ascii
-write ${raw} all
+${save}
 .endc
 .end
