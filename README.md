@@ -67,7 +67,7 @@ by `make crossings` with the same extracted cells.
 | offset_drift | 0.86 mV | at most 1 mV | tt, 25 samples | met, stretch |
 
 The rows not met, the crossing that misses (the clamp at ff, 3.0 V, 125 C), and every part of the
-specification not built yet (the loop bench at 50 uA) are listed in signoff/pending,
+specification not built yet (the loop bench at 50 uA, the layout of the blocks not drawn) are listed in signoff/pending,
 which CI prints.
 
 ## Layout
