@@ -1,9 +1,10 @@
 Bench measurements
 ==================
 
-The pm, startup, trimdac and cmloop benches leave their figures to the ``measure`` package. Each deck writes
-its raw vectors with ``wrdata`` (``wr_singlescale`` and ``wr_vecnames`` set) into its run folder,
-and signoff then runs ``python3 -m measure BENCH`` as the bench's post script. The script reads the
+The pm, startup, trimdac, cmloop and noise benches leave their figures to the ``measure`` package. Each
+deck writes its raw vectors into its run folder, with ``wrdata`` (``wr_singlescale`` and
+``wr_vecnames`` set) or, for noise, as an ascii raw file, and signoff then runs
+``build/venv/bin/python -m measure BENCH`` as the bench's post script. The script reads the
 files from ``$SIGNOFF_DIR`` and prints the figures as ``name = number``. The unit tests run the same
 code on synthetic data whose answer is known (``tests/test_measure.py``, and
 ``tests/test_measure_ngspice.py`` with the decks in ``tests/cases``).
@@ -34,6 +35,11 @@ code on synthetic data whose answer is known (``tests/test_measure.py``, and
        rn and rns, vbfp and vbfg), and the probe current ``i(vcm)``, ``i(vrn)`` or ``i(vgm)``
      - cm_pm_deg (common-mode loop and rn follower), cgm_loop_gain (largest gain of the
        constant-gm cell, a positive loop with no crossover)
+   * - noise
+     - ``noise_parts.raw``
+     - ``inoise_spectrum``, ``onoise_spectrum`` and every device's ``onoise`` vector at 1 MHz
+     - none; the twelve largest device contributions referred to x, each with its model, size and
+       nets, which must add up to the total within 2 % of its power
 
 Phase margin
 ------------
