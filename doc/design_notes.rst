@@ -7,6 +7,169 @@ schematics, or from ``signoff sim signoff/ccii.toml BENCH``, which names whether
 schematic (``--schematic``). Each figure below says which. Figures of earlier versions, and those
 marked as design runs, come from ngspice decks run while designing, which are not committed.
 
+Revision 3: the conveyor's gate nodes
+-------------------------------------
+
+Revision 2 drives both conveyor halves from one gate node a side (bp, bn), loaded by a PMOS diode
+from rp and an NMOS diode to rn in series. Its photodiode-load margin, its tail headroom and the
+Z-side cascode's edge at ff, 3.0 V and 125 C miss, and Revision 3 of the architecture splits each
+node in two. This section holds the measured node before the change and the pole budget of the
+revised nodes, both written before the revised circuit was simulated.
+
+Gate node of Revision 2, measured
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gate bench (benches/gate.sp, ``signoff sim signoff/ccii.toml gate --corner CORNER``) holds X
+at its operating point with a source behind 1 mOhm and drives bp and bn with a test current each
+in turn. From the impedance matrix of the two nodes it takes each node's admittance under the
+opposite drive that fcs_fast gives them (y11 - y12), so the rails between the sides sit at AC
+ground: g is its real part at 1 MHz, C its imaginary part at 10 MHz over 2 pi f, and the pole
+g/(2 pi C). Figures from the extracted core (fcs_gain, fcs_fast, fcs_convey and bias drawn):
+
+.. list-table::
+   :header-rows: 1
+
+   * - node, photocurrent
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - bp, dark
+     - 0.418 mS, 241 fF, 276 MHz
+     - 0.319 mS, 235 fF, 216 MHz
+     - 0.458 mS, 240 fF, 304 MHz
+     - 0.531 mS, 251 fF, 337 MHz
+   * - bn, dark
+     - 0.420 mS, 247 fF, 270 MHz
+     - 0.321 mS, 238 fF, 214 MHz
+     - 0.461 mS, 247 fF, 297 MHz
+     - 0.534 mS, 261 fF, 326 MHz
+   * - bp, 50 uA
+     - 0.442 mS, 215 fF, 327 MHz
+     - 0.335 mS, 210 fF, 254 MHz
+     - 0.489 mS, 212 fF, 367 MHz
+     - 0.564 mS, 220 fF, 408 MHz
+   * - bn, 50 uA
+     - 0.371 mS, 279 fF, 212 MHz
+     - 0.280 mS, 271 fF, 164 MHz
+     - 0.401 mS, 279 fF, 229 MHz
+     - 0.474 mS, 296 fF, 255 MHz
+
+The same bench with ``--schematic`` gives bp 220, 210, 216 and 235 fF dark at tt, ss_hot, ss_cold
+and ff_cold, so the drawn wiring adds 21, 25, 24 and 16 fF a node. g is the two diodes' g_m (0.272
+mS at ss_hot) and about 0.05 mS of output conductance of fcs_fast, M_L and the return sources.
+
+The capacitance of bp, dark, split by device from the kit model's operating-point capacitances
+(a design run of the schematic deck with op; a gate counts C_gg and both overlaps, a drain its
+overlap, junction and C_dd, a diode C_gg - C_gd - C_dg + C_dd, its source overlap and junction):
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of C_bp (fF)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - conveyor PMOS gate mp1 (48u/0.45u)
+     - 79.2
+     - 74.9
+     - 77.5
+     - 84.0
+   * - conveyor NMOS gate mn1 (12u/0.45u)
+     - 20.7
+     - 19.8
+     - 20.3
+     - 21.7
+   * - PMOS diode mdpp (12u)
+     - 14.4
+     - 14.3
+     - 14.5
+     - 14.7
+   * - NMOS diode mdnp (3u)
+     - 4.0
+     - 4.0
+     - 4.0
+     - 4.1
+   * - fcs_fast drains, PMOS 72u and NMOS 54u
+     - 22.9 + 22.3
+     - 24.2 + 22.1
+     - 23.0 + 22.2
+     - 22.2 + 22.5
+   * - M_L drain mln
+     - 8.7
+     - 8.6
+     - 8.7
+     - 8.8
+   * - M_L return source mrp
+     - 9.9
+     - 10.6
+     - 10.3
+     - 9.5
+   * - not listed by the operating point (difference)
+     - 37.5
+     - 31.0
+     - 35.8
+     - 47.2
+   * - wiring of the drawn cells (extracted less schematic)
+     - 21.4
+     - 25.4
+     - 23.5
+     - 16.4
+
+The conveyor's PMOS gate is a third of the node and its f_T at 85 uA is 1.19 GHz at ss_hot
+(0.561 mS, 74.9 fF), against 4.5 GHz for its NMOS gate (0.562 mS, 19.8 fF). About 16 % of the
+node is not listed by the devices' operating-point capacitances; the budget below scales it with
+the listed part.
+
+Pole budget of the revised nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Written from the kit figures above at ss_hot, before the revised circuit was simulated. The
+conveyor devices stay at 12u/0.45u (NMOS) and 48u/0.45u (PMOS) and 85 uA each, dark.
+
+gn (the fast path, X side): the NMOS conveyor gate, an NMOS diode of one 4 um finger of the pair
+(K_n = 3, g_m 0.187 mS), fcs_fast's drains behind cascodes, the drain of the cascoded PMOS source
+that feeds the diode, and the wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - on gn, ss_hot
+     - fF
+   * - conveyor NMOS gate
+     - 19.8
+   * - NMOS diode, one 4 um finger
+     - 5.3
+   * - fcs_fast's cascode drains (PMOS and NMOS, drains shared between finger pairs)
+     - 14
+   * - cascoded diode source, drain
+     - 3
+   * - not listed by the operating point, 17 % of the above
+     - 7
+   * - wiring, fcs_fast beside the conveyor's NMOS pair
+     - 20
+   * - total
+     - 69
+
+g_gn is the diode's 0.187 mS (the cascoded drains add little), so gn sits near 430 MHz at ss_hot,
+against the 300 MHz of the targets. With plain fcs_fast drains (46 fF in place of 14) it would sit
+near 290 MHz. G_HF is K_n times fcs_fast's half transconductance ((g_m,p + g_m,n)/2, 0.92 mS at tt
+and 0.77 mS at ss_hot today), about 2.7 mS at tt with today's fcs_fast, so fcs_fast keeps its
+size and current.
+
+gp (the slow path, X side): the PMOS conveyor gate, a PMOS diode of K_p = 3 (four 4 um fingers,
+g_m 0.187 mS dark), M_L's drain and the wiring: 74.9 + 19 + 8.6 fF, 17 % more not listed, and
+20 fF of wiring, 140 fF, so 213 MHz dark. At 50 uA the X-side PMOS device and its diode run at
+35 uA and the pole falls to about 136 MHz. Near the 10.35 pF crossover (41 MHz at ss_hot) the slow
+path lags the fast path by about 90 deg and is f_Z/f_c (0.39) of it, so its own pole turns mostly
+into a loss of the in-phase part: the margin falls by atan(a/(1 - f_Z/f_p)) - atan(a) with a =
+f_Z/f_c, 1.6 deg dark and 2.6 deg at 50 uA. K_p = 4 would give 2.0 and 3.4 deg, and K_p = 2 1.1
+and 1.8 deg for 28 uA more in M_L's tail than K_p = 3. Today's shared node costs 1.5 deg by the same estimate
+on the slow path, and 10.7 deg on the fast path against 5.4 at 430 MHz, so the 10 pF margin should
+rise by about 4 deg dark with K_p = 3.
+
+
 Revision 2
 ----------
 
