@@ -16,7 +16,7 @@ rz zload zref 1k
 cz zload 0 1p
 vzref zref 0 1.25
 
-xcore vdd vss iref y x z trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
+xcore vdd vss iref y x z vrst trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
 
 .control
 set num_threads=1

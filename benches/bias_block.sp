@@ -12,13 +12,15 @@ riref vdd iref 10meg
 vy ysrc 0 {yv}
 ry ysrc y 1k
 
-* fcs_fast on vbfn and vbfp, both inputs at y and bp/bn held at their level.
+* fcs_fast on vbfn and vbfp, both inputs at y, gnx/gnz and the cascode gates held at their level.
 * its supply pin carries its pmos tail current alone
 vfast vdd vddf 0
-xfast vddf vss yf yf bp bn vbfn vbfp fcs_fast
+xfast vddf vss yf yf gnx gnz vbfn vbfp vfcp vfcn fcs_fast
 vyf yf 0 {yv}
-vbp bp 0 1.5
-vbn bn 0 1.5
+vgnx gnx 0 1.45
+vgnz gnz 0 1.45
+vfcp vfcp 0 0.45
+vfcn vfcn 0 1.95
 
 * the other lines with a fcs_gain pmos tail on vb2, the conveyor's mmid on vbt,
 * the dac reference on vbdac and a cascode pair on each of vbc1 and vbc2

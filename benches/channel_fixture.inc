@@ -1,6 +1,4 @@
-* the macro's pins: reset level, reset drive and the photodiode model at x
-vrst vrstsrc 0 1.25
-rvrst vrstsrc vrst 100
+* the photodiode model at x and the macro itself; the reset level comes with the supplies
 vpd pdret 0 1.5
 rpd x pdret 1meg
 cpd x pdret 2p

@@ -1,21 +1,25 @@
-cmloop: local loops, a tian probe at each sense line: sp/sn common mode, rn rail, constant-gm cell
+cmloop: local loops, a tian probe at each sense line: sp/sn common mode, rn and rp rails, clamp level, constant-gm cell
 .include $ROOT/benches/core_fixture.inc
 
-* the core's leaves, with the three sense lines on nodes of their own
+* the core's leaves, with the five sense lines on nodes of their own
 xbias vdd vss iref y vb2 vbc1 vbc2 vbfn vbfp vbfg vbt vbdac bias
 xgain vdd vss y x sp sn iref vb2 vbc1 vbc2 fcs_gain
-xfast vdd vss y x bp bn vbfn vbfp fcs_fast
-xload vdd vss y sp sn bp bn iref vb2 cmo cmi follower_load
-xrails vdd vss iref vb2 rn rns rp vbc1x vbc1c vbc2c vcl vcn vcp convey_bias
-xconvey vdd vss bp bn x z rn rp vbc1x vbc1c vbc2c vcn vcp vbt fcs_convey
+xfast vdd vss y x gnx gnz vbfn vbfp vfcp vfcn fcs_fast
+xload vdd vss y sp sn gpx gpz iref vb2 tgn vfcp vfcn cmo cmi follower_load
+xrails vdd vss iref vb2 rn rns rp rps vbc1x vbc1c vbc2c vcn vcp convey_bias
+xconvey vdd vss gnx gnz gpx gpz x z rn rp vbc1x vbc1c vbc2c vcn vcp vbt tgn fcs_convey
 xtrim vdd vss sp sn vbdac trim5 trim4 trim3 trim2 trim1 trim0 trimdac
-xclamp vdd vss z vcl zclamp
+xclamp vdd vss z vrst iref lfb lfbs zclamp
 
 * probes: series voltage from driver to sense line, shunt current into the sense line
 vcm cmi cmo dc 0 ac 0
 icm 0 cmi dc 0 ac 0
 vrn rns rn dc 0 ac 0
 irn 0 rns dc 0 ac 0
+vrp rps rp dc 0 ac 0
+irp 0 rps dc 0 ac 0
+vlv lfbs lfb dc 0 ac 0
+ilv 0 lfbs dc 0 ac 0
 vgm vbfg vbfp dc 0 ac 0
 igm 0 vbfg dc 0 ac 0
 
@@ -63,6 +67,32 @@ foreach light 0 50u
   let drive = {$voltageplot}.v(rn)
   let sense = {$voltageplot}.v(rns)
   wrdata cmloop_rn_{$light}.txt sweep drive sense i(vrn)
+  destroy all
+
+  alter vrp acmag = 1
+  ac dec 20 1e3 3e9
+  set voltageplot = $curplot
+  alter vrp acmag = 0
+  alter irp acmag = 1
+  ac dec 20 1e3 3e9
+  alter irp acmag = 0
+  let sweep = real({$voltageplot}.frequency)
+  let drive = {$voltageplot}.v(rp)
+  let sense = {$voltageplot}.v(rps)
+  wrdata cmloop_rp_{$light}.txt sweep drive sense i(vrp)
+  destroy all
+
+  alter vlv acmag = 1
+  ac dec 20 1e3 3e9
+  set voltageplot = $curplot
+  alter vlv acmag = 0
+  alter ilv acmag = 1
+  ac dec 20 1e3 3e9
+  alter ilv acmag = 0
+  let sweep = real({$voltageplot}.frequency)
+  let drive = {$voltageplot}.v(lfb)
+  let sense = {$voltageplot}.v(lfbs)
+  wrdata cmloop_lv_{$light}.txt sweep drive sense i(vlv)
   destroy all
 
   alter vgm acmag = 1

@@ -1,4 +1,4 @@
-fcs_convey_block: current gain of the conveyor, bp and bn driven by fcs_fast, x held at 1.5 V, z into its load
+fcs_convey_block: current gain of the conveyor, gnx and gnz driven by fcs_fast, x held at 1.5 V, z into its load
 .include $ROOT/build/netlist/bias.spice
 .include $ROOT/build/netlist/convey_bias.spice
 .include $ROOT/build/netlist/fcs_fast.spice
@@ -11,16 +11,18 @@ iref vdd iref 10u
 riref vdd iref 10meg
 vy ysrc 0 1.5
 ry ysrc y 1k
+vrst vrstsrc 0 1.25
+rvrst vrstsrc vrst 100
 
-* fcs_fast sees y on one input and y + vd on the other, so that it drives bp and bn apart
+* fcs_fast sees y on one input and y + vd on the other, so that it drives gnx and gnz apart
 vd xf ysrc 0
 rxf xf xfg 1k
 
 * follower_load with sp and sn held at y, where its common-mode amplifier keeps them
 xbias vdd vss iref y vb2 vbc1 vbc2 vbfn vbfp vbfp vbt vbdac bias
-xrails vdd vss iref vb2 rn rn rp vbc1x vbc1c vbc2c vcl vcn vcp convey_bias
-xfast vdd vss y xfg bp bn vbfn vbfp fcs_fast
-xload vdd vss y y y bp bn iref vb2 cm cm follower_load
+xrails vdd vss iref vb2 rn rn rp rp vbc1x vbc1c vbc2c vcn vcp convey_bias
+xfast vdd vss y xfg gnx gnz vbfn vbfp vfcp vfcn fcs_fast
+xload vdd vss y y y gpx gpz iref vb2 tgn vfcp vfcn cm cm follower_load
 
 * x held at 1.5 V by the follower loop, about 20 Ohm, with the photodiode returned there
 vxq xq 0 1.5
@@ -32,12 +34,12 @@ cpd x xq 2p
 rz z zref 1k
 cz z 0 1p
 vzref zref 0 1.25
-xclamp vdd vss z vcl zclamp
+xclamp vdd vss z vrst iref cfb cfb zclamp
 
 * both sensed into the cell's pins
 vxsense x xpin 0
 vzsense z zpin 0
-xdut vdd vss bp bn xpin zpin rn rp vbc1x vbc1c vbc2c vcn vcp vbt fcs_convey
+xdut vdd vss gnx gnz gpx gpz xpin zpin rn rp vbc1x vbc1c vbc2c vcn vcp vbt tgn fcs_convey
 
 .control
 set num_threads=1

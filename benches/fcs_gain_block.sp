@@ -11,10 +11,12 @@ ry ysrc y 1k
 vx xsrc 0 1.5
 rx xsrc x 1k
 
-* the conveyor inputs that follower_load drives, held near their quiescent level
-vbq bq 0 1.65
-xrbp bp bq vss rppd w=1u l=38u b=0
-xrbn bn bq vss rppd w=1u l=38u b=0
+* the conveyor's pmos gate nodes that m_l drives, held near their quiescent level, and the
+* conveyor's nmos tail line at its level at tt
+vgq gq 0 1.75
+xrgpx gpx gq vss rppd w=1u l=20u b=0
+xrgpz gpz gq vss rppd w=1u l=20u b=0
+vtgn tgn 0 0.95
 
 * the cell's own supply pins, for its tail currents
 vddsense vdd vddg 0
@@ -24,7 +26,7 @@ vsnsense snd sn 0
 
 xbias vdd vss iref y vb2 vbc1 vbc2 vbfn vbfp vbfp vbt vbdac bias
 xdut vddg vssg y x spd snd iref vb2 vbc1 vbc2 fcs_gain
-xload vdd vss y sp sn bp bn iref vb2 cm cm follower_load
+xload vdd vss y sp sn gpx gpz iref vb2 tgn vfcp vfcn cm cm follower_load
 
 .control
 set num_threads=1

@@ -8,11 +8,11 @@ ipd pdret x dc 0
 rpd x pdret 1meg
 cpd x pdret 2p
 
-* z held by a bench source through 1 kOhm, which the last case removes
+* z held by a bench source through 10 Ohm, which the last case removes
 vz zdrive 0 1.2
-rzdrive zdrive z 1k
+rzdrive zdrive z 10
 
-xcore vdd vss iref y x z trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
+xcore vdd vss iref y x z vrst trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
 
 .control
 set num_threads=1
@@ -26,6 +26,17 @@ foreach level 1.2 1.75
     dc ipd 0 $light 1u
     alter ipd dc = $light
     echo "case z $level V, photocurrent $light A"
+    * tails against their rails at the sweep's last point; a sweep of one point gives a scalar
+    let tnv = v(xcore.xconvey.tn) - v(xcore.rn)
+    let tpv = v(xcore.xconvey.tp) - v(xcore.rp)
+    if length(tnv) > 1
+      let tn_rn = tnv[length(tnv) - 1]
+      let tp_rp = tpv[length(tpv) - 1]
+    else
+      let tn_rn = tnv
+      let tp_rp = tpv
+    end
+    echo "rails $&tn_rn $&tp_rp"
 {{probes}}
   end
 end

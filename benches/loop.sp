@@ -4,19 +4,22 @@ loop: follower loop transconductance, from the x sense gates to the conveyor's x
 
 * the core's blocks, with the x sense gates of the follower on their own node xs
 xbias vdd vss iref y vb2 vbc1 vbc2 vbfn vbfp vbfp vbt vbdac bias
-xfollower vdd vss y xs sp sn bp bn iref vb2 vbc1 vbc2 vbfn vbfp follower
-xrails vdd vss iref vb2 rn rn rp vbc1x vbc1c vbc2c vcl vcn vcp convey_bias
-xconvey vdd vss bp bn xc z rn rp vbc1x vbc1c vbc2c vcn vcp vbt fcs_convey
+xfollower vdd vss y xs sp sn gnx gnz gpx gpz iref vb2 vbc1 vbc2 vbfn vbfp tgn follower
+xrails vdd vss iref vb2 rn rn rp rp vbc1x vbc1c vbc2c vcn vcp convey_bias
+xconvey vdd vss gnx gnz gpx gpz xc z rn rp vbc1x vbc1c vbc2c vcn vcp vbt tgn fcs_convey
 xtrim vdd vss sp sn vbdac trim5 trim4 trim3 trim2 trim1 trim0 trimdac
-xclamp vdd vss z vcl zclamp
+xclamp vdd vss z vrst iref cfb cfb zclamp
 
 * series drive at the sense gates, dc loop closed; vconvey reads the x-side current
 vinject xs x dc 0 ac 1
 vconvey xc x 0
 
-* ac shorts for sp and sn, altered to 1 F to take the slow path out of the second run
-csp sp 0 1e-18
-csn sn 0 1e-18
+* sp and sn free for the first run, then held at their operating point by sources behind 1 mOhm
+* to take the slow path out of the second run
+vsphold sphold 0 1.5
+rsphold sp sphold 1e12
+vsnhold snhold 0 1.5
+rsnhold sn snhold 1e12
 
 vpd pdret 0 1.5
 ipd pdret x dc 0
@@ -34,16 +37,22 @@ optran 1 1 1 5n 100u 0
 
 * g is the transconductance from the sense gates into x: the fast path alone with sp and sn held,
 * then both paths. f_z is where the slow path's part equals g_hf, f_high where the fast path is 3 dB down
-* dark only: the second run holds sp and sn with 1 F, which the transient fallback that light needs cannot settle
-foreach light 0
-  alter csp = 1e-18
-  alter csn = 1e-18
+foreach light 0 50u
+  alter rsphold = 1e12
+  alter rsnhold = 1e12
   alter ipd dc = $light
+  op
+  let spop = v(sp)
+  let snop = v(sn)
+  set spheld = "$&spop"
+  set snheld = "$&snop"
   ac dec 40 1e5 2e9
   let gall = -i(vconvey) / v(xs)
   set allplot = $curplot
-  alter csp = 1
-  alter csn = 1
+  alter vsphold dc = $spheld
+  alter vsnhold dc = $snheld
+  alter rsphold = 1e-3
+  alter rsnhold = 1e-3
   ac dec 40 1e5 2e9
   let gfast = -i(vconvey) / v(xs)
   let slow = abs({$allplot}.gall - gfast)
@@ -62,12 +71,18 @@ foreach light 0
   if length(fhigh) = 0
     echo "error: loop figures not found at $light A"
   else
-    let g_1mhz_ms = g1m * 1e3
-    let f_z_mhz = 5 * gslow5 / ghf
-    let f_high_mhz = fhigh / 1e6
-    let g_hf_ms = ghf * 1e3
-    print g_hf_ms
-    echo "photocurrent $light A: |g(1 MHz)| $&g_1mhz_ms mS, f_z $&f_z_mhz MHz, fast path -3 dB at $&f_high_mhz MHz"
+    * the g_hf_sigma row takes the dark g_hf alone
+    if $light = 0
+      set tag = ""
+    else
+      set tag = "_lit"
+    end
+    let g_1mhz{$tag}_ms = g1m * 1e3
+    let f_z{$tag}_mhz = 5 * gslow5 / ghf
+    let f_high{$tag}_mhz = fhigh / 1e6
+    let g_hf{$tag}_ms = ghf * 1e3
+    echo "photocurrent $light A"
+    print g_hf{$tag}_ms f_z{$tag}_mhz f_high{$tag}_mhz g_1mhz{$tag}_ms
   end
   destroy all
 end

@@ -9,6 +9,8 @@ iref vdd iref 10u
 riref vdd iref 10meg
 vy ysrc 0 {yv}
 ry ysrc y 1k
+vrst vrstsrc 0 1.25
+rvrst vrstsrc vrst 100
 
 * trim pins driven through 1 kOhm, code 32 unless set below
 vtrim5 drive5 0 {vdd}
@@ -37,10 +39,12 @@ rz zload zref 1k noisy=0
 cz zload 0 1p
 vzref zref 0 1.25
 
-xcore vdd vss iref y x z trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
+xcore vdd vss iref y x z vrst trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
 
 .control
 set num_threads=1
+* with light, gmin and source stepping fail and the operating point comes from a transient; steps above 10 ns ran into nan at ss_cold
+optran 1 1 1 5n 100u 0
 set wr_singlescale
 set wr_vecnames
 let supply = @vdd[dc]

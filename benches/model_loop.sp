@@ -5,11 +5,11 @@ model_loop: follower loop admittance and conveyor transfer, dark, for the model'
 
 * the core's blocks, with the x sense gates of the follower on their own node xs
 xbias vdd vss iref y vb2 vbc1 vbc2 vbfn vbfp vbfp vbt vbdac bias
-xfollower vdd vss y xs sp sn bp bn iref vb2 vbc1 vbc2 vbfn vbfp follower
-xrails vdd vss iref vb2 rn rn rp vbc1x vbc1c vbc2c vcl vcn vcp convey_bias
-xconvey vdd vss bp bn xc z rn rp vbc1x vbc1c vbc2c vcn vcp vbt fcs_convey
+xfollower vdd vss y xs sp sn gnx gnz gpx gpz iref vb2 vbc1 vbc2 vbfn vbfp tgn follower
+xrails vdd vss iref vb2 rn rn rp rp vbc1x vbc1c vbc2c vcn vcp convey_bias
+xconvey vdd vss gnx gnz gpx gpz xc z rn rp vbc1x vbc1c vbc2c vcn vcp vbt tgn fcs_convey
 xtrim vdd vss sp sn vbdac trim5 trim4 trim3 trim2 trim1 trim0 trimdac
-xclamp vdd vss z vcl zclamp
+xclamp vdd vss z vrst iref cfb cfb zclamp
 
 * series drive at the sense gates, dc loop closed; vconvey reads the x-side current
 vinject xs x dc 0 ac 1
@@ -30,6 +30,8 @@ vzref zref 0 1.25
 
 .control
 set num_threads=1
+* with light, gmin and source stepping fail and the operating point comes from a transient; steps above 10 ns ran into nan at ss_cold
+optran 1 1 1 5n 100u 0
 set wr_singlescale
 set wr_vecnames
 * dark only, so the operating point needs no transient

@@ -4,11 +4,11 @@ pm: follower-loop phase margin, loop broken at the x sense gates (Tian), 10 pF a
 
 * the core's four blocks, with the x sense gates of the follower on their own node xs
 xbias vdd vss iref y vb2 vbc1 vbc2 vbfn vbfp vbfp vbt vbdac bias
-xfollower vdd vss y xs sp sn bp bn iref vb2 vbc1 vbc2 vbfn vbfp follower
-xrails vdd vss iref vb2 rn rn rp vbc1x vbc1c vbc2c vcl vcn vcp convey_bias
-xconvey vdd vss bp bn x z rn rp vbc1x vbc1c vbc2c vcn vcp vbt fcs_convey
+xfollower vdd vss y xs sp sn gnx gnz gpx gpz iref vb2 vbc1 vbc2 vbfn vbfp tgn follower
+xrails vdd vss iref vb2 rn rn rp rp vbc1x vbc1c vbc2c vcn vcp convey_bias
+xconvey vdd vss gnx gnz gpx gpz x z rn rp vbc1x vbc1c vbc2c vcn vcp vbt tgn fcs_convey
 xtrim vdd vss sp sn vbdac trim5 trim4 trim3 trim2 trim1 trim0 trimdac
-xclamp vdd vss z vcl zclamp
+xclamp vdd vss z vrst iref cfb cfb zclamp
 
 * probe: series voltage and shunt current injection at the break
 vinject xs x dc 0 ac 1

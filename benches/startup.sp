@@ -9,6 +9,8 @@ iref vdd iref pwl(0 0 10u 10u)
 riref vdd iref 10meg
 vy ysrc 0 {yv}
 ry ysrc y 1k
+vrst vrstsrc 0 1.25
+rvrst vrstsrc vrst 100
 rtrim5 vdd trim5 1k
 rtrim4 trim4 0 1k
 rtrim3 trim3 0 1k

@@ -8,6 +8,8 @@ iref vdd iref 10u
 riref vdd iref 10meg
 vy ysrc 0 {yv}
 ry ysrc y 1k
+vrst vrstsrc 0 1.25
+rvrst vrstsrc vrst 100
 
 * trim pins driven through 1 kOhm, set code by code below
 vtrim5 drive5 0 0
@@ -29,7 +31,7 @@ cpd x pdret 2p
 rz z zref 1k
 vzref zref 0 1.25
 
-xcore vdd vss iref y x z trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
+xcore vdd vss iref y x z vrst trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
 
 .control
 set num_threads=1
@@ -39,7 +41,7 @@ optran 1 1 1 5n 100u 0
 let offset = vector(64)
 let mlp = vector(64)
 let mln = vector(64)
-let bpbn = vector(64)
+let gpcm = vector(64)
 let supply = @vdd[dc]
 let code = 0
 while code < 64
@@ -53,16 +55,16 @@ while code < 64
   let offset[code] = (v(x) - v(y)) * 1e3
   let mlp[code] = @n.xcore.xfollower.xload.xmlp.nsg13_hv_nmos[ids] * 1e6
   let mln[code] = @n.xcore.xfollower.xload.xmln.nsg13_hv_nmos[ids] * 1e6
-  let bpbn[code] = (v(xcore.bp) + v(xcore.bn)) / 2
+  let gpcm[code] = (v(xcore.gpx) + v(xcore.gpz)) / 2
   let code = code + 1
 end
 
-* slow-path load current and bp/bn common mode against the code
+* slow-path load current and the pmos gate nodes' common mode against the code
 foreach code 0 32 63
   let a = mlp[$code]
   let b = mln[$code]
-  let c = bpbn[$code]
-  echo "code $code: m_l currents $&a uA and $&b uA, bp/bn common mode $&c V"
+  let c = gpcm[$code]
+  echo "code $code: m_l currents $&a uA and $&b uA, gpx/gpz common mode $&c V"
 end
 
 * offsets for measure/staircase.py (post script)

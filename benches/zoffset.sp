@@ -11,7 +11,7 @@ cpd x pdret 2p
 vzsense z zref 0
 vzref zref 0 1.25 ac 1
 
-xcore vdd vss iref y x z trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
+xcore vdd vss iref y x z vrst trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
 
 .control
 set num_threads=1

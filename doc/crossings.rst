@@ -78,29 +78,29 @@ ai (fcs_convey, convey_bias)
      - Figures
      - Rows
    * - ss_3v0_cold_typ
-     - ai=-1, nonlinearity_pct=0.0013009
-     - current_gain, met on the schematic: -1.000024 A/A (at least -1.01, at most -0.99) at ss_3v0_cold_typ
+     - ai=-0.99999, nonlinearity_pct=0.00029584
+     - current_gain, met on the schematic: -0.9999893 A/A (at least -1.01, at most -0.99) at ss_3v0_cold_typ
    * - ff_3v0_hot
-     - ai=-1.0001, nonlinearity_pct=0.0030462
-     - current_gain, met on the schematic: -1.000062 A/A (at least -1.01, at most -0.99) at ff_3v0_hot
+     - ai=-0.99996, nonlinearity_pct=0.0011196
+     - current_gain, met on the schematic: -0.9999625 A/A (at least -1.01, at most -0.99) at ff_3v0_hot
    * - ff_cold_wcs
-     - ai=-1, nonlinearity_pct=0.00069897
-     - current_gain, met on the schematic: -1.000007 A/A (at least -1.01, at most -0.99) at ff_cold_wcs
+     - ai=-0.99999, nonlinearity_pct=0.0001354
+     - current_gain, met on the schematic: -0.9999946 A/A (at least -1.01, at most -0.99) at ff_cold_wcs
    * - ss_hot_bcs
-     - ai=-1.0002, nonlinearity_pct=0.0065002
-     - current_gain, met on the schematic: -1.000158 A/A (at least -1.01, at most -0.99) at ss_hot_bcs
+     - ai=-0.99992, nonlinearity_pct=0.0024655
+     - current_gain, met on the schematic: -0.9999207 A/A (at least -1.01, at most -0.99) at ss_hot_bcs
    * - ss_cold_y145
-     - ai=-1, nonlinearity_pct=0.0012337
-     - current_gain, met on the schematic: -1.000026 A/A (at least -1.01, at most -0.99) at ss_cold_y145
+     - ai=-0.99999, nonlinearity_pct=0.00020944
+     - current_gain, met on the schematic: -0.9999922 A/A (at least -1.01, at most -0.99) at ss_cold_y145
    * - ss_cold_y155
-     - ai=-1, nonlinearity_pct=0.0012227
-     - current_gain, met on the schematic: -1.000025 A/A (at least -1.01, at most -0.99) at ss_cold_y155
+     - ai=-0.99999, nonlinearity_pct=0.00020944
+     - current_gain, met on the schematic: -0.9999923 A/A (at least -1.01, at most -0.99) at ss_cold_y155
    * - ff_cold_y145
-     - ai=-1, nonlinearity_pct=0.0011846
-     - current_gain, met on the schematic: -1.000017 A/A (at least -1.01, at most -0.99) at ff_cold_y145
+     - ai=-0.99999, nonlinearity_pct=0.00028504
+     - current_gain, met on the schematic: -0.9999894 A/A (at least -1.01, at most -0.99) at ff_cold_y145
    * - ff_cold_y155
-     - ai=-1, nonlinearity_pct=0.0011944
-     - current_gain, met on the schematic: -1.000016 A/A (at least -1.01, at most -0.99) at ff_cold_y155
+     - ai=-0.99999, nonlinearity_pct=0.00028489
+     - current_gain, met on the schematic: -0.9999895 A/A (at least -1.01, at most -0.99) at ff_cold_y155
 
 rx (fcs_gain, fcs_fast, follower_load)
 --------------------------------------
@@ -113,29 +113,29 @@ rx (fcs_gain, fcs_fast, follower_load)
      - Figures
      - Rows
    * - ss_3v0_cold_typ
-     - rx_ohm=17.525..19.055
-     - rx, met on the schematic: 19.05508 Ohm (at most 30) at ss_3v0_cold_typ; 2 values from 17.525 to 19.055
+     - rx_ohm=14.497..17.1
+     - rx, met on the schematic: 17.10029 Ohm (at most 30) at ss_3v0_cold_typ; 2 values from 14.497 to 17.1
    * - ff_3v0_hot
-     - rx_ohm=23.186..25.545
-     - rx, met on the schematic: 25.54461 Ohm (at most 30) at ff_3v0_hot; 2 values from 23.186 to 25.545
+     - rx_ohm=20.857..25.221
+     - rx, met on the schematic: 25.22124 Ohm (at most 30) at ff_3v0_hot; 2 values from 20.857 to 25.221
    * - ff_cold_wcs
-     - rx_ohm=19.036..20.794
-     - rx, met on the schematic: 20.79421 Ohm (at most 30) at ff_cold_wcs; 2 values from 19.036 to 20.794
+     - rx_ohm=14.328..16.266
+     - rx, met on the schematic: 16.26632 Ohm (at most 30) at ff_cold_wcs; 2 values from 14.328 to 16.266
    * - ss_hot_bcs
-     - rx_ohm=22.144..24.326
-     - rx, met on the schematic: 24.3263 Ohm (at most 30) at ss_hot_bcs; 2 values from 22.144 to 24.326
+     - rx_ohm=20.399..24.838
+     - rx, met on the schematic: 24.83789 Ohm (at most 30) at ss_hot_bcs; 2 values from 20.399 to 24.838
    * - ss_cold_y145
-     - rx_ohm=19.349..21.056
-     - rx, met on the schematic: 21.05608 Ohm (at most 30) at ss_cold_y145; 2 values from 19.349 to 21.056
+     - rx_ohm=15.78..18.596
+     - rx, met on the schematic: 18.59645 Ohm (at most 30) at ss_cold_y145; 2 values from 15.78 to 18.596
    * - ss_cold_y155
-     - rx_ohm=19.431..21.031
-     - rx, met on the schematic: 21.03098 Ohm (at most 30) at ss_cold_y155; 2 values from 19.431 to 21.031
+     - rx_ohm=15.966..18.769
+     - rx, met on the schematic: 18.76874 Ohm (at most 30) at ss_cold_y155; 2 values from 15.966 to 18.769
    * - ff_cold_y145
-     - rx_ohm=15.402..16.929
-     - rx, met on the schematic: 16.92898 Ohm (at most 30) at ff_cold_y145; 2 values from 15.402 to 16.929
+     - rx_ohm=11.742..13.393
+     - rx, met on the schematic: 13.39329 Ohm (at most 30) at ff_cold_y145; 2 values from 11.742 to 13.393
    * - ff_cold_y155
-     - rx_ohm=15.402..16.879
-     - rx, met on the schematic: 16.87881 Ohm (at most 30) at ff_cold_y155; 2 values from 15.402 to 16.879
+     - rx_ohm=11.792..13.432
+     - rx, met on the schematic: 13.43244 Ohm (at most 30) at ff_cold_y155; 2 values from 11.792 to 13.432
 
 pm (follower loop)
 ------------------
@@ -148,29 +148,29 @@ pm (follower loop)
      - Figures
      - Rows
    * - ss_3v0_cold_typ
-     - crossover=5.0898e+07..1.8856e+08, phase_at_crossover=-140..-123.11, pm_deg=56.219..56.895, pm_photodiode_deg=40.003..41.63
-     - phase_margin, met on the schematic: 56.2191 deg (at least 50) at ss_3v0_cold_typ; 2 values from 56.219 to 56.895; phase_margin_photodiode, missed on the schematic: 40.0032 deg (at least 45) at ss_3v0_cold_typ; 2 values from 40.003 to 41.63, 2 outside
+     - crossover=4.9555e+07..2.0056e+08, phase_at_crossover=-133..-121.76, pm_deg=55.776..58.242, pm_photodiode_deg=46.995..49.259
+     - phase_margin, met on the schematic: 55.776 deg (at least 50) at ss_3v0_cold_typ; 2 values from 55.776 to 58.242; phase_margin_photodiode, met on the schematic: 46.9952 deg (at least 45) at ss_3v0_cold_typ; 2 values from 46.995 to 49.259
    * - ff_3v0_hot
-     - crossover=4.3605e+07..1.5816e+08, phase_at_crossover=-142.96..-124.38, pm_deg=54.939..55.616, pm_photodiode_deg=37.042..39.295
-     - phase_margin, met on the schematic: 54.9394 deg (at least 50) at ff_3v0_hot; 2 values from 54.939 to 55.616; phase_margin_photodiode, missed on the schematic: 37.0419 deg (at least 45) at ff_3v0_hot; 2 values from 37.042 to 39.295, 2 outside
+     - crossover=4.0571e+07..1.6167e+08, phase_at_crossover=-135.06..-122.43, pm_deg=54.659..57.568, pm_photodiode_deg=44.937..47.372
+     - phase_margin, met on the schematic: 54.6594 deg (at least 50) at ff_3v0_hot; 2 values from 54.659 to 57.568; phase_margin_photodiode, missed on the schematic: 44.9371 deg (at least 45) at ff_3v0_hot; 2 values from 44.937 to 47.372, 1 outside
    * - ff_cold_wcs
-     - crossover=4.8513e+07..1.8365e+08, phase_at_crossover=-135.93..-122.24, pm_deg=57.746..57.762, pm_photodiode_deg=44.075..44.659
-     - phase_margin, met on the schematic: 57.7461 deg (at least 50) at ff_cold_wcs; 2 values from 57.746 to 57.762; phase_margin_photodiode, missed on the schematic: 44.0749 deg (at least 45) at ff_cold_wcs; 2 values from 44.075 to 44.659, 2 outside
+     - crossover=4.9285e+07..1.9616e+08, phase_at_crossover=-131.36..-123.27, pm_deg=54.748..56.728, pm_photodiode_deg=48.638..50.266
+     - phase_margin, met on the schematic: 54.748 deg (at least 50) at ff_cold_wcs; 2 values from 54.748 to 56.728; phase_margin_photodiode, met on the schematic: 48.638 deg (at least 45) at ff_cold_wcs; 2 values from 48.638 to 50.266
    * - ss_hot_bcs
-     - crossover=4.4783e+07..1.6102e+08, phase_at_crossover=-145.68..-125.02, pm_deg=53.91..54.982, pm_photodiode_deg=34.319..37.214
-     - phase_margin, met on the schematic: 53.9104 deg (at least 50) at ss_hot_bcs; 2 values from 53.91 to 54.982; phase_margin_photodiode, missed on the schematic: 34.3186 deg (at least 45) at ss_hot_bcs; 2 values from 34.319 to 37.214, 2 outside
+     - crossover=4.0563e+07..1.6275e+08, phase_at_crossover=-135.7..-122.72, pm_deg=54.362..57.283, pm_photodiode_deg=44.299..47.065
+     - phase_margin, met on the schematic: 54.362 deg (at least 50) at ss_hot_bcs; 2 values from 54.362 to 57.283; phase_margin_photodiode, missed on the schematic: 44.2987 deg (at least 45) at ss_hot_bcs; 2 values from 44.299 to 47.065, 1 outside
    * - ss_cold_y145
-     - crossover=4.7887e+07..1.7872e+08, phase_at_crossover=-138.33..-123.05, pm_deg=56.354..56.95, pm_photodiode_deg=41.673..42.691
-     - phase_margin, met on the schematic: 56.3542 deg (at least 50) at ss_cold_y145; 2 values from 56.354 to 56.95; phase_margin_photodiode, missed on the schematic: 41.6734 deg (at least 45) at ss_cold_y145; 2 values from 41.673 to 42.691, 2 outside
+     - crossover=4.6483e+07..1.8704e+08, phase_at_crossover=-131.96..-122.65, pm_deg=54.838..57.347, pm_photodiode_deg=48.038..50.188
+     - phase_margin, met on the schematic: 54.838 deg (at least 50) at ss_cold_y145; 2 values from 54.838 to 57.347; phase_margin_photodiode, met on the schematic: 48.0384 deg (at least 45) at ss_cold_y145; 2 values from 48.038 to 50.188
    * - ss_cold_y155
-     - crossover=4.7862e+07..1.7932e+08, phase_at_crossover=-138.39..-122.79, pm_deg=56.586..57.214, pm_photodiode_deg=41.612..42.739
-     - phase_margin, met on the schematic: 56.5862 deg (at least 50) at ss_cold_y155; 2 values from 56.586 to 57.214; phase_margin_photodiode, missed on the schematic: 41.6124 deg (at least 45) at ss_cold_y155; 2 values from 41.612 to 42.739, 2 outside
+     - crossover=4.6411e+07..1.8795e+08, phase_at_crossover=-131.6..-122.15, pm_deg=55.371..57.851, pm_photodiode_deg=48.395..50.493
+     - phase_margin, met on the schematic: 55.3708 deg (at least 50) at ss_cold_y155; 2 values from 55.371 to 57.851; phase_margin_photodiode, met on the schematic: 48.3945 deg (at least 45) at ss_cold_y155; 2 values from 48.395 to 50.493
    * - ff_cold_y145
-     - crossover=5.5106e+07..2.0386e+08, phase_at_crossover=-139.26..-122.83, pm_deg=57.081..57.171, pm_photodiode_deg=40.739..42.257
-     - phase_margin, met on the schematic: 57.0814 deg (at least 50) at ff_cold_y145; 2 values from 57.081 to 57.171; phase_margin_photodiode, missed on the schematic: 40.7387 deg (at least 45) at ff_cold_y145; 2 values from 40.739 to 42.257, 2 outside
+     - crossover=5.6464e+07..2.2474e+08, phase_at_crossover=-134.15..-122.39, pm_deg=55.689..57.612, pm_photodiode_deg=45.849..47.784
+     - phase_margin, met on the schematic: 55.6886 deg (at least 50) at ff_cold_y145; 2 values from 55.689 to 57.612; phase_margin_photodiode, met on the schematic: 45.8491 deg (at least 45) at ff_cold_y145; 2 values from 45.849 to 47.784
    * - ff_cold_y155
-     - crossover=5.501e+07..2.0401e+08, phase_at_crossover=-139.25..-122.7, pm_deg=57.193..57.295, pm_photodiode_deg=40.751..42.341
-     - phase_margin, met on the schematic: 57.1925 deg (at least 50) at ff_cold_y155; 2 values from 57.193 to 57.295; phase_margin_photodiode, missed on the schematic: 40.7514 deg (at least 45) at ff_cold_y155; 2 values from 40.751 to 42.341, 2 outside
+     - crossover=5.6417e+07..2.2487e+08, phase_at_crossover=-134.25..-122.2, pm_deg=55.885..57.798, pm_photodiode_deg=45.747..47.662
+     - phase_margin, met on the schematic: 55.8854 deg (at least 50) at ff_cold_y155; 2 values from 55.885 to 57.798; phase_margin_photodiode, met on the schematic: 45.7471 deg (at least 45) at ff_cold_y155; 2 values from 45.747 to 47.662
 
 startup (bias)
 --------------
@@ -183,28 +183,28 @@ startup (bias)
      - Figures
      - Rows
    * - ss_3v0_cold_typ
-     - cgm_start=3.8899e-06, cgm_start_us=3.8899, settle_us=12.085
-     - startup, met on the schematic: 12.0848 us (at most 50) at ss_3v0_cold_typ
+     - cgm_start=3.8864e-06, cgm_start_us=3.8864, settle_us=4.7801
+     - startup, met on the schematic: 4.78008 us (at most 50) at ss_3v0_cold_typ
    * - ff_3v0_hot
-     - cgm_start=3.4749e-06, cgm_start_us=3.4749, settle_us=0
-     - startup, met on the schematic: 0 us (at most 50) at ff_3v0_hot
+     - cgm_start=3.4726e-06, cgm_start_us=3.4726, settle_us=0.92461
+     - startup, met on the schematic: 0.924605 us (at most 50) at ff_3v0_hot
    * - ff_cold_wcs
-     - cgm_start=3.0105e-06, cgm_start_us=3.0105, settle_us=3.1581
-     - startup, met on the schematic: 3.15812 us (at most 50) at ff_cold_wcs
+     - cgm_start=3.0039e-06, cgm_start_us=3.0039, settle_us=0.57957
+     - startup, met on the schematic: 0.579575 us (at most 50) at ff_cold_wcs
    * - ss_hot_bcs
-     - cgm_start=4.0406e-06, cgm_start_us=4.0406, settle_us=4.3037
-     - startup, met on the schematic: 4.30374 us (at most 50) at ss_hot_bcs
+     - cgm_start=4.0399e-06, cgm_start_us=4.0399, settle_us=3.0838
+     - startup, met on the schematic: 3.08385 us (at most 50) at ss_hot_bcs
    * - ss_cold_y145
-     - cgm_start=3.8714e-06, cgm_start_us=3.8714, settle_us=16.049
-     - startup, met on the schematic: 16.0485 us (at most 50) at ss_cold_y145
+     - cgm_start=3.8677e-06, cgm_start_us=3.8677, settle_us=6.4717
+     - startup, met on the schematic: 6.47166 us (at most 50) at ss_cold_y145
    * - ss_cold_y155
-     - cgm_start=3.8711e-06, cgm_start_us=3.8711, settle_us=16.419
-     - startup, met on the schematic: 16.4186 us (at most 50) at ss_cold_y155
+     - cgm_start=3.8677e-06, cgm_start_us=3.8677, settle_us=7.199
+     - startup, met on the schematic: 7.19896 us (at most 50) at ss_cold_y155
    * - ff_cold_y145
-     - cgm_start=3.0381e-06, cgm_start_us=3.0381, settle_us=0
+     - cgm_start=3.0324e-06, cgm_start_us=3.0324, settle_us=0
      - startup, met on the schematic: 0 us (at most 50) at ff_cold_y145
    * - ff_cold_y155
-     - cgm_start=3.0376e-06, cgm_start_us=3.0376, settle_us=0
+     - cgm_start=3.0319e-06, cgm_start_us=3.0319, settle_us=0
      - startup, met on the schematic: 0 us (at most 50) at ff_cold_y155
 
 trimdac (trimdac)
@@ -218,29 +218,29 @@ trimdac (trimdac)
      - Figures
      - Rows
    * - ss_3v0_cold_typ
-     - temp=27 vdd=3.3 low_mv=-19.925, high_mv=19.282, max_step_mv=0.62281, min_step_mv=0.62128
-     - trim_reach_low, met on the schematic: -19.9253 mV (at most -16) at ss_3v0_cold_typ temp=27 vdd=3.3; trim_reach_high, met on the schematic: 19.2825 mV (at least 15.5) at ss_3v0_cold_typ temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.622805 mV (at most 0.75) at ss_3v0_cold_typ temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.621284 mV (at least 0.25) at ss_3v0_cold_typ temp=27 vdd=3.3
+     - temp=27 vdd=3.3 low_mv=-20.006, high_mv=19.362, max_step_mv=0.62546, min_step_mv=0.62314
+     - trim_reach_low, met on the schematic: -20.006 mV (at most -16) at ss_3v0_cold_typ temp=27 vdd=3.3; trim_reach_high, met on the schematic: 19.3616 mV (at least 15.5) at ss_3v0_cold_typ temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.625457 mV (at most 0.75) at ss_3v0_cold_typ temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.623142 mV (at least 0.25) at ss_3v0_cold_typ temp=27 vdd=3.3
    * - ff_3v0_hot
-     - temp=27 vdd=3.3 low_mv=-19.585, high_mv=18.955, max_step_mv=0.61214, min_step_mv=0.61067
-     - trim_reach_low, met on the schematic: -19.585 mV (at most -16) at ff_3v0_hot temp=27 vdd=3.3; trim_reach_high, met on the schematic: 18.9546 mV (at least 15.5) at ff_3v0_hot temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.61214 mV (at most 0.75) at ff_3v0_hot temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.610674 mV (at least 0.25) at ff_3v0_hot temp=27 vdd=3.3
+     - temp=27 vdd=3.3 low_mv=-19.672, high_mv=19.04, max_step_mv=0.61499, min_step_mv=0.61285
+     - trim_reach_low, met on the schematic: -19.6717 mV (at most -16) at ff_3v0_hot temp=27 vdd=3.3; trim_reach_high, met on the schematic: 19.0397 mV (at least 15.5) at ff_3v0_hot temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.614989 mV (at most 0.75) at ff_3v0_hot temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.612847 mV (at least 0.25) at ff_3v0_hot temp=27 vdd=3.3
    * - ff_cold_wcs
-     - temp=27 vdd=3.3 low_mv=-20.891, high_mv=20.221, max_step_mv=0.65297, min_step_mv=0.6516
-     - trim_reach_low, met on the schematic: -20.8914 mV (at most -16) at ff_cold_wcs temp=27 vdd=3.3; trim_reach_high, met on the schematic: 20.2213 mV (at least 15.5) at ff_cold_wcs temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.652967 mV (at most 0.75) at ff_cold_wcs temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.651595 mV (at least 0.25) at ff_cold_wcs temp=27 vdd=3.3
+     - temp=27 vdd=3.3 low_mv=-20.99, high_mv=20.318, max_step_mv=0.65668, min_step_mv=0.65413
+     - trim_reach_low, met on the schematic: -20.9896 mV (at most -16) at ff_cold_wcs temp=27 vdd=3.3; trim_reach_high, met on the schematic: 20.3182 mV (at least 15.5) at ff_cold_wcs temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.656678 mV (at most 0.75) at ff_cold_wcs temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.654133 mV (at least 0.25) at ff_cold_wcs temp=27 vdd=3.3
    * - ss_hot_bcs
-     - temp=27 vdd=3.3 low_mv=-18.616, high_mv=18.012, max_step_mv=0.58189, min_step_mv=0.58017
-     - trim_reach_low, met on the schematic: -18.616 mV (at most -16) at ss_hot_bcs temp=27 vdd=3.3; trim_reach_high, met on the schematic: 18.0118 mV (at least 15.5) at ss_hot_bcs temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.581893 mV (at most 0.75) at ss_hot_bcs temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.580168 mV (at least 0.25) at ss_hot_bcs temp=27 vdd=3.3
+     - temp=27 vdd=3.3 low_mv=-18.688, high_mv=18.082, max_step_mv=0.58428, min_step_mv=0.58179
+     - trim_reach_low, met on the schematic: -18.6884 mV (at most -16) at ss_hot_bcs temp=27 vdd=3.3; trim_reach_high, met on the schematic: 18.0823 mV (at least 15.5) at ss_hot_bcs temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.584277 mV (at most 0.75) at ss_hot_bcs temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.581787 mV (at least 0.25) at ss_hot_bcs temp=27 vdd=3.3
    * - ss_cold_y145
-     - temp=27 vdd=3.3 low_mv=-21.268, high_mv=20.583, max_step_mv=0.66478, min_step_mv=0.66326
-     - trim_reach_low, met on the schematic: -21.2676 mV (at most -16) at ss_cold_y145 temp=27 vdd=3.3; trim_reach_high, met on the schematic: 20.5827 mV (at least 15.5) at ss_cold_y145 temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.664784 mV (at most 0.75) at ss_cold_y145 temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.66326 mV (at least 0.25) at ss_cold_y145 temp=27 vdd=3.3
+     - temp=27 vdd=3.3 low_mv=-21.362, high_mv=20.676, max_step_mv=0.66785, min_step_mv=0.66559
+     - trim_reach_low, met on the schematic: -21.3623 mV (at most -16) at ss_cold_y145 temp=27 vdd=3.3; trim_reach_high, met on the schematic: 20.6758 mV (at least 15.5) at ss_cold_y145 temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.667846 mV (at most 0.75) at ss_cold_y145 temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.665588 mV (at least 0.25) at ss_cold_y145 temp=27 vdd=3.3
    * - ss_cold_y155
-     - temp=27 vdd=3.3 low_mv=-21.212, high_mv=20.531, max_step_mv=0.66299, min_step_mv=0.66168
-     - trim_reach_low, met on the schematic: -21.2115 mV (at most -16) at ss_cold_y155 temp=27 vdd=3.3; trim_reach_high, met on the schematic: 20.5308 mV (at least 15.5) at ss_cold_y155 temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.662992 mV (at most 0.75) at ss_cold_y155 temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.661678 mV (at least 0.25) at ss_cold_y155 temp=27 vdd=3.3
+     - temp=27 vdd=3.3 low_mv=-21.299, high_mv=20.617, max_step_mv=0.66587, min_step_mv=0.66375
+     - trim_reach_low, met on the schematic: -21.2995 mV (at most -16) at ss_cold_y155 temp=27 vdd=3.3; trim_reach_high, met on the schematic: 20.6174 mV (at least 15.5) at ss_cold_y155 temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.665872 mV (at most 0.75) at ss_cold_y155 temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.663751 mV (at least 0.25) at ss_cold_y155 temp=27 vdd=3.3
    * - ff_cold_y145
-     - temp=27 vdd=3.3 low_mv=-18.306, high_mv=17.712, max_step_mv=0.5722, min_step_mv=0.57047
-     - trim_reach_low, met on the schematic: -18.3062 mV (at most -16) at ff_cold_y145 temp=27 vdd=3.3; trim_reach_high, met on the schematic: 17.7123 mV (at least 15.5) at ff_cold_y145 temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.572195 mV (at most 0.75) at ff_cold_y145 temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.570466 mV (at least 0.25) at ff_cold_y145 temp=27 vdd=3.3
+     - temp=27 vdd=3.3 low_mv=-18.386, high_mv=17.79, max_step_mv=0.57481, min_step_mv=0.57242
+     - trim_reach_low, met on the schematic: -18.386 mV (at most -16) at ff_cold_y145 temp=27 vdd=3.3; trim_reach_high, met on the schematic: 17.7901 mV (at least 15.5) at ff_cold_y145 temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.57481 mV (at most 0.75) at ff_cold_y145 temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.572417 mV (at least 0.25) at ff_cold_y145 temp=27 vdd=3.3
    * - ff_cold_y155
-     - temp=27 vdd=3.3 low_mv=-18.258, high_mv=17.668, max_step_mv=0.57067, min_step_mv=0.5691
-     - trim_reach_low, met on the schematic: -18.258 mV (at most -16) at ff_cold_y155 temp=27 vdd=3.3; trim_reach_high, met on the schematic: 17.6681 mV (at least 15.5) at ff_cold_y155 temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.570671 mV (at most 0.75) at ff_cold_y155 temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.569104 mV (at least 0.25) at ff_cold_y155 temp=27 vdd=3.3
+     - temp=27 vdd=3.3 low_mv=-18.334, high_mv=17.742, max_step_mv=0.57316, min_step_mv=0.57107
+     - trim_reach_low, met on the schematic: -18.3343 mV (at most -16) at ff_cold_y155 temp=27 vdd=3.3; trim_reach_high, met on the schematic: 17.7424 mV (at least 15.5) at ff_cold_y155 temp=27 vdd=3.3; trim_step_max, met on the schematic: 0.573159 mV (at most 0.75) at ff_cold_y155 temp=27 vdd=3.3; trim_step_min, met on the schematic: 0.571066 mV (at least 0.25) at ff_cold_y155 temp=27 vdd=3.3
 
 channel (integrator)
 --------------------
@@ -253,29 +253,29 @@ channel (integrator)
      - Figures
      - Rows
    * - ss_3v0_cold_typ
-     - zbefore=1.2484, zafter=1.7453, rbefore=0, rafter=0.50767, swing_4pf_v=0.49677
-     - channel_typical, met on the schematic: 0.4967669 V (at least 0.485, at most 0.515) at ss_3v0_cold_typ; integrator, met on the schematic: 0.4967669 V (at least 0.485, at most 0.515) at ss_3v0_cold_typ
+     - zbefore=1.2483, zafter=1.7392, rbefore=0, rafter=0.50767, swing_4pf_v=0.49085
+     - channel_typical, met on the schematic: 0.4908543 V (at least 0.485, at most 0.515) at ss_3v0_cold_typ; integrator, met on the schematic: 0.4908543 V (at least 0.485, at most 0.515) at ss_3v0_cold_typ
    * - ff_3v0_hot
-     - zbefore=1.2483, zafter=1.7373, rbefore=0, rafter=0.50737, swing_4pf_v=0.48915
-     - channel_typical, met on the schematic: 0.4891462 V (at least 0.485, at most 0.515) at ff_3v0_hot; integrator, met on the schematic: 0.4891462 V (at least 0.485, at most 0.515) at ff_3v0_hot
+     - zbefore=1.2481, zafter=1.7392, rbefore=0, rafter=0.50737, swing_4pf_v=0.49134
+     - channel_typical, met on the schematic: 0.491338 V (at least 0.485, at most 0.515) at ff_3v0_hot; integrator, met on the schematic: 0.491338 V (at least 0.485, at most 0.515) at ff_3v0_hot
    * - ff_cold_wcs
-     - zbefore=1.2473, zafter=1.6996, rbefore=0, rafter=0.46161, swing_4pf_v=0.49731
-     - channel_typical, met on the schematic: 0.4973086 V (at least 0.485, at most 0.515) at ff_cold_wcs; integrator, met on the schematic: 0.4973086 V (at least 0.485, at most 0.515) at ff_cold_wcs
+     - zbefore=1.2473, zafter=1.6958, rbefore=0, rafter=0.46161, swing_4pf_v=0.49308
+     - channel_typical, met on the schematic: 0.4930831 V (at least 0.485, at most 0.515) at ff_cold_wcs; integrator, met on the schematic: 0.4930831 V (at least 0.485, at most 0.515) at ff_cold_wcs
    * - ss_hot_bcs
-     - zbefore=1.249, zafter=1.8009, rbefore=0, rafter=0.56361, swing_4pf_v=0.49705
-     - channel_typical, met on the schematic: 0.4970455 V (at least 0.485, at most 0.515) at ss_hot_bcs; integrator, met on the schematic: 0.4970455 V (at least 0.485, at most 0.515) at ss_hot_bcs
+     - zbefore=1.2484, zafter=1.7914, rbefore=0, rafter=0.56361, swing_4pf_v=0.48905
+     - channel_typical, met on the schematic: 0.4890478 V (at least 0.485, at most 0.515) at ss_hot_bcs; integrator, met on the schematic: 0.4890478 V (at least 0.485, at most 0.515) at ss_hot_bcs
    * - ss_cold_y145
-     - zbefore=1.2489, zafter=1.7029, rbefore=0, rafter=0.46161, swing_4pf_v=0.49918
-     - channel_typical, met on the schematic: 0.4991767 V (at least 0.485, at most 0.515) at ss_cold_y145; integrator, met on the schematic: 0.4991767 V (at least 0.485, at most 0.515) at ss_cold_y145
+     - zbefore=1.249, zafter=1.6985, rbefore=0, rafter=0.46161, swing_4pf_v=0.49429
+     - channel_typical, met on the schematic: 0.4942882 V (at least 0.485, at most 0.515) at ss_cold_y145; integrator, met on the schematic: 0.4942882 V (at least 0.485, at most 0.515) at ss_cold_y145
    * - ss_cold_y155
-     - zbefore=1.2479, zafter=1.6985, rbefore=0, rafter=0.46161, swing_4pf_v=0.49546
-     - channel_typical, met on the schematic: 0.4954636 V (at least 0.485, at most 0.515) at ss_cold_y155; integrator, met on the schematic: 0.4954636 V (at least 0.485, at most 0.515) at ss_cold_y155
+     - zbefore=1.2479, zafter=1.694, rbefore=0, rafter=0.46161, swing_4pf_v=0.49048
+     - channel_typical, met on the schematic: 0.4904849 V (at least 0.485, at most 0.515) at ss_cold_y155; integrator, met on the schematic: 0.4904849 V (at least 0.485, at most 0.515) at ss_cold_y155
    * - ff_cold_y145
-     - zbefore=1.2476, zafter=1.8007, rbefore=0, rafter=0.56395, swing_4pf_v=0.49777
-     - channel_typical, met on the schematic: 0.4977659 V (at least 0.485, at most 0.515) at ff_cold_y145; integrator, met on the schematic: 0.4977659 V (at least 0.485, at most 0.515) at ff_cold_y145
+     - zbefore=1.2473, zafter=1.7935, rbefore=0, rafter=0.56395, swing_4pf_v=0.49161
+     - channel_typical, met on the schematic: 0.4916126 V (at least 0.485, at most 0.515) at ff_cold_y145; integrator, met on the schematic: 0.4916126 V (at least 0.485, at most 0.515) at ff_cold_y145
    * - ff_cold_y155
-     - zbefore=1.2464, zafter=1.7953, rbefore=0, rafter=0.56395, swing_4pf_v=0.49407
-     - channel_typical, met on the schematic: 0.4940732 V (at least 0.485, at most 0.515) at ff_cold_y155; integrator, met on the schematic: 0.4940732 V (at least 0.485, at most 0.515) at ff_cold_y155
+     - zbefore=1.2461, zafter=1.7881, rbefore=0, rafter=0.56395, swing_4pf_v=0.48783
+     - channel_typical, met on the schematic: 0.4878317 V (at least 0.485, at most 0.515) at ff_cold_y155; integrator, met on the schematic: 0.4878317 V (at least 0.485, at most 0.515) at ff_cold_y155
 
 clamp (zclamp)
 --------------
@@ -288,26 +288,61 @@ clamp (zclamp)
      - Figures
      - Rows
    * - ss_3v0_cold_typ
-     - leak=1.1304e-12, onset=1.99, clamp_leak_na=0.0011304, clamp_onset_v=1.99
-     - clamp_leakage, met on the schematic: 0.001130374 nA (at most 10) at ss_3v0_cold_typ; clamp_onset, met on the schematic: 1.99 V (at most 2) at ss_3v0_cold_typ
+     - leak=3.08e-10, onset=1.8775, clamp_leak_na=0.308, clamp_onset_v=1.8775
+     - clamp_leakage, met on the schematic: 0.307997 nA (at most 10) at ss_3v0_cold_typ; clamp_onset, met on the schematic: 1.877542 V (at most 2) at ss_3v0_cold_typ
    * - ff_3v0_hot
-     - leak=0.0028857, onset=1.6724, clamp_leak_na=2.8857e+06, clamp_onset_v=1.6724
-     - clamp_leakage, missed on the schematic: 2885708 nA (at most 10) at ff_3v0_hot; clamp_onset, met on the schematic: 1.672395 V (at most 2) at ff_3v0_hot
+     - leak=6.6073e-09, onset=1.8677, clamp_leak_na=6.6073, clamp_onset_v=1.8677
+     - clamp_leakage, met on the schematic: 6.60732 nA (at most 10) at ff_3v0_hot; clamp_onset, met on the schematic: 1.867745 V (at most 2) at ff_3v0_hot
    * - ff_cold_wcs
-     - leak=1.3518e-11, onset=1.93, clamp_leak_na=0.013518, clamp_onset_v=1.93
-     - clamp_leakage, met on the schematic: 0.01351793 nA (at most 10) at ff_cold_wcs; clamp_onset, met on the schematic: 1.929984 V (at most 2) at ff_cold_wcs
+     - leak=3.7411e-10, onset=1.8635, clamp_leak_na=0.37411, clamp_onset_v=1.8635
+     - clamp_leakage, met on the schematic: 0.3741082 nA (at most 10) at ff_cold_wcs; clamp_onset, met on the schematic: 1.863522 V (at most 2) at ff_cold_wcs
    * - ss_hot_bcs
-     - leak=1.8738e-09, onset=1.9211, clamp_leak_na=1.8738, clamp_onset_v=1.9211
-     - clamp_leakage, met on the schematic: 1.873805 nA (at most 10) at ss_hot_bcs; clamp_onset, met on the schematic: 1.921102 V (at most 2) at ss_hot_bcs
+     - leak=4.0344e-09, onset=1.8941, clamp_leak_na=4.0344, clamp_onset_v=1.8941
+     - clamp_leakage, met on the schematic: 4.034401 nA (at most 10) at ss_hot_bcs; clamp_onset, met on the schematic: 1.894078 V (at most 2) at ss_hot_bcs
    * - ss_cold_y145
-     - leak=2.1553e-12, onset=1.9711, clamp_leak_na=0.0021553, clamp_onset_v=1.9711
-     - clamp_leakage, met on the schematic: 0.002155296 nA (at most 10) at ss_cold_y145; clamp_onset, met on the schematic: 1.971139 V (at most 2) at ss_cold_y145
+     - leak=3.0447e-10, onset=1.8721, clamp_leak_na=0.30447, clamp_onset_v=1.8721
+     - clamp_leakage, met on the schematic: 0.304467 nA (at most 10) at ss_cold_y145; clamp_onset, met on the schematic: 1.872083 V (at most 2) at ss_cold_y145
    * - ss_cold_y155
-     - leak=2.29e-12, onset=1.9702, clamp_leak_na=0.00229, clamp_onset_v=1.9702
-     - clamp_leakage, met on the schematic: 0.002289976 nA (at most 10) at ss_cold_y155; clamp_onset, met on the schematic: 1.970184 V (at most 2) at ss_cold_y155
+     - leak=3.0447e-10, onset=1.8721, clamp_leak_na=0.30447, clamp_onset_v=1.8721
+     - clamp_leakage, met on the schematic: 0.3044671 nA (at most 10) at ss_cold_y155; clamp_onset, met on the schematic: 1.872083 V (at most 2) at ss_cold_y155
    * - ff_cold_y145
-     - leak=4.6591e-12, onset=1.9641, clamp_leak_na=0.0046591, clamp_onset_v=1.9641
-     - clamp_leakage, met on the schematic: 0.0046591 nA (at most 10) at ff_cold_y145; clamp_onset, met on the schematic: 1.964062 V (at most 2) at ff_cold_y145
+     - leak=3.8371e-10, onset=1.8757, clamp_leak_na=0.38371, clamp_onset_v=1.8757
+     - clamp_leakage, met on the schematic: 0.3837145 nA (at most 10) at ff_cold_y145; clamp_onset, met on the schematic: 1.875722 V (at most 2) at ff_cold_y145
    * - ff_cold_y155
-     - leak=4.8995e-12, onset=1.9627, clamp_leak_na=0.0048995, clamp_onset_v=1.9627
-     - clamp_leakage, met on the schematic: 0.004899522 nA (at most 10) at ff_cold_y155; clamp_onset, met on the schematic: 1.962744 V (at most 2) at ff_cold_y155
+     - leak=3.8372e-10, onset=1.8757, clamp_leak_na=0.38372, clamp_onset_v=1.8757
+     - clamp_leakage, met on the schematic: 0.3837154 nA (at most 10) at ff_cold_y155; clamp_onset, met on the schematic: 1.875722 V (at most 2) at ff_cold_y155
+
+headroom (conveyor stack)
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - Corner
+     - Figures
+     - Rows
+   * - ss_3v0_cold_typ
+     - headroom_v=0.12247, cascode_clamped_v=0.1787, z_pair_v=0.16713, tn_rn_mv=-3.332, tp_rp_mv=5.752
+     - headroom, met on the schematic: 0.122469 V (at least 0.1) at ss_3v0_cold_typ; headroom_clamped, met on the schematic: 0.178696 V (at least 0) at ss_3v0_cold_typ
+   * - ff_3v0_hot
+     - headroom_v=0.042091, cascode_clamped_v=0.12682, z_pair_v=0.08434, tn_rn_mv=2.783, tp_rp_mv=6.597
+     - headroom, missed on the schematic: 0.0420914 V (at least 0.1) at ff_3v0_hot; headroom_clamped, met on the schematic: 0.126815 V (at least 0) at ff_3v0_hot
+   * - ff_cold_wcs
+     - headroom_v=0.14175, cascode_clamped_v=0.65569, z_pair_v=0.23805, tn_rn_mv=1.661, tp_rp_mv=4.128
+     - headroom, met on the schematic: 0.141745 V (at least 0.1) at ff_cold_wcs; headroom_clamped, met on the schematic: 0.655694 V (at least 0) at ff_cold_wcs
+   * - ss_hot_bcs
+     - headroom_v=0.041901, cascode_clamped_v=0.17459, z_pair_v=0.041901, tn_rn_mv=-1.577, tp_rp_mv=9.354
+     - headroom, missed on the schematic: 0.0419013 V (at least 0.1) at ss_hot_bcs; headroom_clamped, met on the schematic: 0.174588 V (at least 0) at ss_hot_bcs
+   * - ss_cold_y145
+     - headroom_v=0.12363, cascode_clamped_v=0.11668, z_pair_v=0.19862, tn_rn_mv=-2.296, tp_rp_mv=5.51
+     - headroom, met on the schematic: 0.12363 V (at least 0.1) at ss_cold_y145; headroom_clamped, met on the schematic: 0.116676 V (at least 0) at ss_cold_y145
+   * - ss_cold_y155
+     - headroom_v=0.13888, cascode_clamped_v=0.11666, z_pair_v=0.19865, tn_rn_mv=-2.562, tp_rp_mv=5.435
+     - headroom, met on the schematic: 0.138881 V (at least 0.1) at ss_cold_y155; headroom_clamped, met on the schematic: 0.116664 V (at least 0) at ss_cold_y155
+   * - ff_cold_y145
+     - headroom_v=0.1133, cascode_clamped_v=0.79171, z_pair_v=0.16734, tn_rn_mv=-0.4461, tp_rp_mv=4.735
+     - headroom, met on the schematic: 0.113295 V (at least 0.1) at ff_cold_y145; headroom_clamped, met on the schematic: 0.791714 V (at least 0) at ff_cold_y145
+   * - ff_cold_y155
+     - headroom_v=0.073347, cascode_clamped_v=0.7917, z_pair_v=0.16739, tn_rn_mv=-0.6475, tp_rp_mv=4.675
+     - headroom, missed on the schematic: 0.0733475 V (at least 0.1) at ff_cold_y155; headroom_clamped, met on the schematic: 0.791704 V (at least 0) at ff_cold_y155

@@ -8,25 +8,26 @@ with sg13_hv MOS only, one supply of 3.0 to 3.6 V and a junction range of -40 to
 X is held at the potential of Y by a follower loop of two floating current sources (FCS) in
 parallel. fcs_gain is the slow path of high gain. Its outputs sp and sn, whose common mode is held
 at Y, drive the follower load M_L. fcs_fast is the fast path, a plain pair whose tails come from a
-constant-gm cell, and it drives the conveyor through 1:4 diode loads on bp and bn between the rails
-rn and rp. The loop's high-frequency transconductance therefore follows one resistor. A third FCS,
-fcs_convey, conveys the loop current from X to Z with a gain of -1 (Iz = -Ix). Z charges a 4 pF
-cap_cmim integrator, which an NMOS switch resets to VRST while RST is asserted, and a clamp (zclamp)
-keeps Z out of the rail under overload. A 6-bit trim DAC on sp and sn cancels the Y-to-X offset.
-bias and convey_bias derive every bias line and the rails rn and rp from one reference current
-into IREF.
+constant-gm cell, with cascoded drains. A third FCS, fcs_convey, conveys the loop current from X to
+Z with a gain of -1 (Iz = -Ix). Each of its halves has its own gate nodes: fcs_fast drives the NMOS
+pair through 1:4 NMOS diodes on gnx and gnz to the rail rn, and M_L drives the PMOS pair through 1:3
+PMOS diodes on gpx and gpz from the rail rp. The loop's high-frequency transconductance therefore
+follows one resistor and sees only the NMOS gates, and rn and rp hold each tail at its need from its
+own supply. Z charges a 4 pF cap_cmim integrator, which an NMOS switch resets to VRST while RST is
+asserted, and a clamp (zclamp) whose level is 1.52 VRST keeps Z out of the rail under overload. A
+6-bit trim DAC on sp and sn cancels the Y-to-X offset. bias and convey_bias derive every bias line
+and the rails from one reference current into IREF.
 
 ::
 
-               +----------------------------- follower ------------------------------+
-      Y ------>| fcs_gain --> sp/sn (common mode held at Y) --> follower_load (M_L) --+ |
-      X --+--->|                  ^ trimdac                                         | |
-          |    | fcs_fast (constant-gm tails) -----------------------------------> bp/bn
-          |    +----------------------------------------------------------------------+
-          |                                      1:4 diode loads between rails rn and rp
-          +<------ X side ---- fcs_convey <-----------------------------------------+
-                               Z side ----> Z ----> zclamp, integrator (cap_cmim, reset to VRST)
-      IREF --> bias, convey_bias --> vb2 vbc1 vbc2 vbfn vbfp vbt vbdac, rn rp vbc1x vbc1c vbc2c vcn vcp vcl
+               +------------------------------ follower -------------------------------+
+      Y ------>| fcs_gain --> sp/sn (common mode held at Y) --> follower_load (M_L) ----> gpx/gpz
+      X --+--->|                  ^ trimdac                                            |  1:3 pmos diodes from rp
+          |    | fcs_fast (constant-gm tails, cascoded drains) -----------------------> gnx/gnz
+          |    +-----------------------------------------------------------------------+  1:4 nmos diodes to rn
+          +<------ X side ---- fcs_convey (pmos pair on gpx/gpz, nmos pair on gnx/gnz)
+                               Z side ----> Z ----> zclamp (level 1.52 VRST), integrator (cap_cmim, reset to VRST)
+      IREF --> bias, convey_bias --> vb2 vbc1 vbc2 vbfn vbfp vbt vbdac, rn rp vbc1x vbc1c vbc2c vcn vcp
 
 In normal operation RST is asserted between readings and released before the exposure. The charge
 that enters X during the exposure is then read as the change of Z. A 20 uA, 100 ns pulse, for
@@ -269,17 +270,17 @@ the kit's device generators. The sizes are from each cell's own ``signoff run``.
      - 41.8 x 75.3
      - 3149
    * - fcs_fast
-     - 58.6 x 79.8
-     - 4678
+     - 58.6 x 97.6
+     - 5718
    * - fcs_convey
-     - 244.5 x 408.2
-     - 99816
+     - 271.6 x 415.7
+     - 112915
    * - bias
      - 136.0 x 114.9
      - 15626
    * - drawn core (the four cells)
      -
-     - 123269 (0.123 mm2)
+     - 137408 (0.137 mm2)
 
 follower_load, convey_bias, trimdac, zclamp and the integrator are not drawn yet and are not in the
 area of the core.

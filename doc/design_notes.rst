@@ -170,6 +170,152 @@ on the slow path, and 10.7 deg on the fast path against 5.4 at 430 MHz, so the 1
 rise by about 4 deg dark with K_p = 3.
 
 
+The revised circuit
+~~~~~~~~~~~~~~~~~~~
+
+Each half of the conveyor has its own gate nodes. The NMOS pair (mn1, mn2, 16u in 4 um fingers)
+takes its gates from gnx and gnz, each loaded by an NMOS diode of one finger (K_n = 4) to rn. Each
+diode's current comes from a cascoded PMOS source (msx, msz) on the PMOS tail's filtered line tgp,
+sized 16 % above a quarter of the pair current: with the diode at exactly its pair's density, DIBL
+at the diode's larger V_ds left tn 11 to 16 mV under rn. fcs_fast's drains reach gnx and gnz through
+cascodes (mcp1, mcp2, mcn1, mcn2), whose gates come from two Y-referenced replica chains at 2.5 uA
+in follower_load, so G_HF = K_n g_F and gn carries about 17 fF of drawn wiring and cascode drain.
+The PMOS pair (mp1, mp2, 48u) takes its gates from gpx and gpz, each loaded by a PMOS diode of four
+fingers (K_p = 3) from rp. M_L drives gpx and gpz, its tail (mlt) on the NMOS tail line tgn at a
+third of the tail current, so the PMOS diodes run at their pair's density and M_L's return sources
+are gone. The NMOS half stays balanced at every light level and the PMOS half carries the
+photocurrent (35 and 135 uA at 50 uA).
+
+rn keeps its follower. rp is a new PMOS follower of a replica level from VDD (mxp on rxp), so tp
+sits on rp and each tail is referred to its own supply. Each follower has a 0.5 pF cap_cmim from its
+high-impedance node to its rail: the rails now carry the diode currents, and without the caps the
+rail node and the follower's gate node gave two high-impedance poles (R7-2 of the design review).
+vbc2c comes from rp through mc2 at the Z-side cascode's density, and the X-side cascode mcpx (180u)
+runs at the Z-side cascode's density dark, so mp1 and mp2 keep the same room. The replica branch's
+cascode gates vcn and vcp are re-levelled so that its drains sit on the tails' drains (R7-1).
+
+The Z clamp takes its level from VRST, so ccii_core gains a VRST pin. A small servo (an NMOS pair
+with a mirror load, a PMOS pass device, a Miller cap with its nulling resistor and an rhigh divider)
+holds the level lvl at 1.52 VRST, and a replica of the sense device at its turn-on density puts the
+sense device's gate one V_sg below lvl. The sense device then turns on at Z = lvl at every supply and
+whatever its threshold. The servo's loop is probed in the cmloop bench with the rails' followers.
+
+The tail-gate filters' rhigh resistors are 85 squares (were 170). The tail lines now also drive
+mlt and the diode sources, and at 170 squares their time constant (about 20 us) left the 100 us
+transient that gives the operating point with light unsettled at ss_cold: the first point of the
+ai sweep then sat 0.32 uA off and the ai bench read 0.62 % nonlinearity.
+
+Supply current at tt, 3.3 V: 722 uA (2.383 mW, schematic), against the plan's 700 uA. The diode
+sources take 49 uA, M_L's tail 57 uA through the PMOS diodes, the rp follower and its replica
+21 uA, fcs_fast's cascode chains 10 uA and the clamp servo 6 uA. rp's current source (61 uA), which
+fed the series diodes, and M_L's return sources (62 uA) are gone.
+
+Sizing runs of the revision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Design runs of the schematic with ``signoff sim signoff/ccii.toml BENCH --schematic``, in order.
+
+- K_n = K_p = 3 and fcs_fast's cascode chains at 10 uA: 772 uA at tt, and G_HF 1.87 mS, because
+  the PMOS follower of the vfcp chain had its body at VDD and put fcs_fast's PMOS pair in triode.
+  With its body on its source: G_HF 2.35 mS, margins 53.3 deg (10 pF) and 58.7 deg (photodiode).
+- K_n = 4 with a 3 um diode, the chains at 2.5 uA and the vcn and vcp chains at 5 uA: 718 uA,
+  G_HF 3.05 mS, margins 61.4 and 51.1 deg at tt.
+- K_p = 4 and M_L degenerated to 15 squares for the power: 694 uA, but r_x 33.3 Ohm at ss_hot and
+  50 uA, and tn - rn -25 mV, because the 3 um diode faced 4 um pair fingers (narrow-width threshold).
+- K_p = 3, M_L at 7 squares, the NMOS pair in 3 um fingers and fcs_fast's tails 10 % smaller:
+  r_x 28.9 Ohm, tn - rn -16 mV (DIBL). The diode sources 16 % above the pair density brought tn - rn
+  within 2 mV. fcs_fast's g_F then fell under its own 0.6 mS row, so its tails are full size again.
+- The NMOS pair at 16u with a 4 um diode lowers gn for fcs_fast's PMOS cascode and raises G_HF;
+  M_L at 6 squares held r_x at 27.8 Ohm at ss_hot, 50 uA, on the schematic (4 squares in the end,
+  below).
+- The reviewer's findings R7-1 (dark Z current -67 to -112 nA), R7-2 (rail followers near 20 deg),
+  R7-6 (the headroom bench checked Z at 1.80 V at 50 uA) and R7-11 (tail lines) were fixed as above.
+
+Pole table of Revision 3
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Figures from the extracted core (fcs_gain, fcs_fast, fcs_convey and bias drawn). G_HF, f_Z, the fast
+path's -3 dB point and G(1 MHz) come from the loop bench, the gate nodes' poles from the gate bench
+(``signoff sim signoff/ccii.toml gate loop --corner CORNER --samples 0``), and the crossovers,
+margins, r_x and headroom from ``signoff run signoff/ccii.toml`` on the same circuit. Where two
+figures are given, the first is dark and the second at 50 uA. The loop bench now holds sp and sn at
+their operating point with sources behind 1 mOhm for its fast-path run, in place of 1 F, so it runs
+at 50 uA as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - G_HF (loop)
+     - 2.81 / 2.81 mS
+     - 2.26 / 2.26 mS
+     - 2.79 / 2.79 mS
+     - 3.48 / 3.48 mS
+   * - f_Z (loop)
+     - 21.8 / 18.5 MHz
+     - 18.0 / 14.8 MHz
+     - 22.1 / 18.7 MHz
+     - 24.4 / 21.3 MHz
+   * - fast path -3 dB (loop)
+     - 386 / 386 MHz
+     - 315 / 315 MHz
+     - 410 / 410 MHz
+     - 438 / 438 MHz
+   * - gnx pole (gate)
+     - 555 / 581 MHz
+     - 415 / 433 MHz
+     - 619 / 653 MHz
+     - 679 / 713 MHz
+   * - gpx pole (gate)
+     - 458 / 96 MHz
+     - 392 / 75 MHz
+     - 483 / 98 MHz
+     - 497 / 121 MHz
+   * - G(1 MHz) (loop)
+     - 59.6 / 50.9 mS
+     - 40.1 / 33.2 mS
+     - 59.9 / 51.1 mS
+     - 81.2 / 71.5 mS
+   * - r_x at 1 MHz (rx)
+     - 16.0 / 18.8 Ohm
+     - 23.7 / 28.9 Ohm
+     - 15.9 / 18.7 Ohm
+     - 11.8 / 13.4 Ohm
+   * - crossover and margin, 10.35 pF (pm)
+     - 47.8 MHz, 54.8 deg / 46.3 MHz, 57.2 deg
+     - 39.0 MHz, 54.6 deg / 37.4 MHz, 57.6 deg
+     - 48.0 MHz, 55.2 deg / 46.4 MHz, 57.7 deg
+     - 57.9 MHz, 55.8 deg / 56.4 MHz, 57.8 deg
+   * - crossover and margin, 2.35 pF (pm)
+     - 186 MHz, 46.5 deg / 181 MHz, 48.7 deg
+     - 151 MHz, 45.8 deg / 147 MHz, 48.3 deg
+     - 188 MHz, 48.3 deg / 183 MHz, 50.4 deg
+     - 225 MHz, 45.8 deg / 220 MHz, 47.8 deg
+   * - least V_ds - V_dsat (headroom), device
+     - 0.114 V, mtp
+     - 0.102 V, mp2 at 50 uA
+     - 0.139 V, mtp
+     - 0.113 V, mtp
+
+G_HF holds within 0.2 % from dark to 50 uA, because the NMOS half stays balanced. The gate bench
+puts 71 fF on gnx at ss_hot, of which 17 fF is drawn wiring and cascode drain, and the gn pole sits
+at 415 MHz against the 300 MHz of the targets and the 430 MHz of the budget. At 50 uA the X-side
+PMOS device and its diode run at 35 uA and gpx falls to 75 MHz at ss_hot. The two PMOS halves are then
+unbalanced, so their common node moves and the opposite-drive reading of gpz is not meaningful (it
+reads a negative capacitance), while gpx's is. The 10 pF margin is higher at 50 uA than dark, so the
+gp pole at 50 uA does not set it.
+
+The fcs_gain cell's extraction lowers the slow path by 14 % against its schematic (f_Z 15.9 against
+18.5 MHz at ss_hot, with the other cells alike), and with M_L degenerated by 6 squares r_x read
+32.0 Ohm at ss_hot and 50 uA on the extracted core. Its DC transconductance is the same in both
+(13.7 uS in its block bench), so the loss is capacitance on sp and sn. M_L's degeneration is now 4
+squares. That trades the two rows of the loop against each other: 4.5 squares gave 29.7 Ohm and a
+photodiode margin of 46.0 deg, 3.5 squares 28.1 Ohm and 45.6 deg (extracted, ss_hot).
+
 Revision 2
 ----------
 
@@ -559,22 +705,26 @@ configuration of its own in signoff/ (DRC, LVS, extraction and one row on the bl
      - pairs and cascodes in ABBA of 10 um fingers with dummies, tails split about the axis,
        degeneration resistors as two 19 um segments each in ABBA with dummy ends, rings
    * - fcs_fast
-     - 58.6 x 79.8
-     - 4678
+     - 58.6 x 97.6
+     - 5718
      - pairs in three ABBA groups of 3 um (NMOS) and 4 um (PMOS) fingers, tails in two and three
-       rows about the axis, bp and bn trunks mirrored 1 um either side of it
+       rows about the axis; each cascode one 6-finger unit mirrored about the axis with a dummy,
+       gnx and gnz on short metal4 links (3.6 fF each extracted)
    * - fcs_convey
-     - 244.5 x 408.2
-     - 99816
-     - each tail with its reference (2:1) in one common-centroid group of three rows, its source
-       resistors as 20 um strips A B A A B A, X and Z branches mirrored, NMOS pair interdigitated
+     - 271.6 x 415.7
+     - 112915
+     - each tail with its reference (2:1) and its diode source in one common-centroid group of
+       three rows, its source resistors as 20 um strips A B A A B A, X and Z branches mirrored; NMOS
+       pair and diodes in one row (abba xz abba), PMOS pair and diodes in one row
+       (xz abbaabbaabba zx), PMOS cascodes in two rows (zxzxzxzzxzxzxz); gnx and gnz on mirrored
+       metal4 trunks (13 fF each extracted)
    * - bias
      - 136.0 x 114.9
      - 15626
      - mg1/mg2 at 1:4 in a point-symmetric array, mirrors whole about their diodes, resistors in
        groups with dummies
 
-The four cells take 0.123 mm2 (the sum of their areas from each cell's ``signoff run``). The
+The four cells take 0.137 mm2 (the sum of their areas from each cell's ``signoff run``). The
 blocks not drawn yet (follower_load, convey_bias, trimdac, zclamp, the integrator) are not in it.
 
 Extracted against schematic

@@ -173,3 +173,127 @@ signoff/pending.
      - low
      - the tail reference runs at half the tail current
      - power row
+
+
+Revision 3
+----------
+
+Revision 3 of the plan (a two-node conveyor input, with each tail referred to its own supply) was
+read twice before design work (R5-1 to R5-4, then R6-1 to R6-5 on the fixed plan). The concrete
+circuit was then read by one more reviewer who had no part in it, with the specification, the plan
+and the netlists (R7-1 to R7-11). That reading came after the first design runs of the revised
+schematic, not before them: the netlists it read had been through six runs of sizing at tt and
+ss_hot, and the reviewer was given their figures. It worked from operating points, loop probes and
+mismatch runs of its own on the schematic, and ran no noise, r_x or main-loop margin. Each finding
+was checked against the circuit before it was accepted. The last column names the run that covers
+the fix, and the figures there are from the schematic unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - fcs_fast's drains cross-fed onto both halves put its whole standing current through each diode, so K falls to about 1.4
+     - critical
+     - fcs_fast a floating source with its drains joined on gnx and gnz; the NMOS diodes fed by cascoded PMOS sources on the tail line
+     - G_HF of the loop bench at every corner; rx and phase_margin rows; g_hf_sigma row
+   * - R5-2
+     - a 350 MHz pole on the PMOS half needs K_p of 1.75 at most
+     - high
+     - the fast path through the NMOS half alone, the slow path through the PMOS half; pole budget before simulation (design notes)
+     - gate bench (gn and gp poles) and phase_margin_photodiode row at every corner
+   * - R5-3
+     - the Z window at 3.0 V and 125 C is about 1.08 to 1.97 V, and a clamp on Y + 0.4 V acts after the cascode's edge
+     - high
+     - clamp level from VRST alone; Z from 1.2 to 1.75 V with 0.1 V over V_dsat
+     - headroom, headroom_clamped, clamp_leakage and clamp_onset rows; headroom and clamp benches at the crossings
+   * - R5-4
+     - diodes on the constant-gm line and pairs on IREF leave the tails up to 30 mV off their rails
+     - medium
+     - diode currents from the tails' own line at the pair's density
+     - tn - rn and tp - rp printed by the headroom bench
+   * - R6-1
+     - the PMOS half carries the whole photocurrent, 35 and 135 uA at 50 uA
+     - high
+     - the Z-side PMOS cascode twice as wide (240u), vbc2c from a replica at its density
+     - headroom and headroom_clamped rows at 50 uA
+   * - R6-2
+     - separate diode currents put the supply at 742 to 752 uA
+     - high
+     - M_L's tail feeds the PMOS diodes, no sinks on gp, no return sources
+     - power row at tt
+   * - R6-3
+     - a G_HF of 2.4 mS puts the 10 pF margin on its limit
+     - high
+     - G_HF near 2.7 mS at tt with f_Z near 17 to 21 MHz; gp budgeted at the 10.35 pF crossover
+     - phase_margin and phase_margin_photodiode rows; pole table
+   * - R6-4
+     - a clamp level made from rp follows VDD
+     - high
+     - the clamp's level made from VRST, so ccii_core gains a VRST pin (R7 reading below)
+     - clamp_onset row at every corner, both supplies
+   * - R6-5
+     - plain fcs_fast drains leave gn near 300 MHz
+     - medium
+     - cascoded fcs_fast drains
+     - gate bench gn pole; fcs_fast block bench f_gn
+   * - R7-1
+     - the replica branch's drains stayed off the moved tails (drn 22 mV under tn), so the dark Z current read -67 to -112 nA, against the 50 nA row
+     - high
+     - vcn through a 17-square rppd so that drn sits on tn, mcp widened to 3.5u so that drp sits on tp
+     - z_offset_nominal row at every corner
+   * - R7-2
+     - the new rp follower had about 20 deg of margin, and the rn follower fell to 32 deg
+     - high
+     - a 0.5 pF cap_cmim from each follower's high-impedance node to its rail (pole splitting)
+     - cm_phase_margin row, with the rp and clamp-level loops added to the cmloop bench
+   * - R7-3
+     - fcs_fast's PMOS cascode keeps 0.011 V at ss_hot with Y at 1.45 V
+     - high
+     - a wider NMOS conveyor pair lowers gn; vfcp moved
+     - headroom bench at the Y crossings (doc/crossings.rst); at ss_hot with Y at 1.45 V, which no crossing covers, a design run of the extracted core still gives 0.095 V on mcp1 (open, signoff/pending)
+   * - R7-4
+     - rn, rp and the cascode levels are IREF times rppd, so ss with best-case resistors leaves several devices under 0.1 V
+     - high
+     - not fixed in this revision; the headroom bench now runs at the crossings and the misses are listed
+     - headroom at the crossings (doc/crossings.rst); signoff/pending
+   * - R7-5
+     - M_L carries 45 and 12 uA at 50 uA and loses 14 % of its transconductance
+     - high
+     - M_L's degeneration shortened to 4 squares; K_p kept at 3 for power
+     - rx row at 50 uA (28.9 Ohm at ss_hot, extracted); phase_margin_photodiode row (45.8 deg at ss_hot and ff_cold, extracted)
+   * - R7-6
+     - the headroom bench drove Z through 1 kOhm, so at 50 uA it checked 1.25 and 1.80 V
+     - medium
+     - Z driven through 10 Ohm
+     - headroom row
+   * - R7-7
+     - a one-finger diode against its pair spreads G_HF by about 2.7 %
+     - medium
+     - NMOS diode and pair at 4 um fingers (4u against 16u)
+     - g_hf_sigma row over 25 samples
+   * - R7-8
+     - supply above the plan's 700 uA
+     - low
+     - none; the power row's 2.4 mW holds
+     - power row at tt
+   * - R7-9
+     - vbc2c's replica was not at the Z-side cascode's density
+     - low
+     - mc2 at 10u in 5 um fingers
+     - headroom_clamped row
+   * - R7-10
+     - the rail followers' sense devices near triode at the crossings
+     - low
+     - not changed; the loops keep their gain
+     - cmloop at the crossings (not run)
+   * - R7-11
+     - the tail gate lines now also drive mlt and the diode sources, with time constants of 17 to 22 us
+     - low
+     - the tail-line filter resistors halved (85 squares of rhigh)
+     - startup row; ai row's linearity at ss_cold, whose first point came from an unsettled transient operating point before the change

@@ -99,7 +99,7 @@ def print_trimdac(folder):
 
 # cmloop: the two negative-feedback local loops give a margin; the constant-gm cell is a positive
 # loop whose gain stays below 1, so its largest gain is printed instead
-LOCAL_LOOPS = ("cm", "rn")
+LOCAL_LOOPS = ("cm", "rn", "rp", "lv")
 POSITIVE_LOOPS = ("gm",)
 LIGHTS = ("0", "50u")
 

@@ -22,9 +22,9 @@ TIMEOUT_S = 900
 # the signal devices, by the instance path of their cell in the core and their schematic name
 SIGNAL = {
     "xfollower.xgain": ("fcs_gain", "mn1 mn2 mcn1 mcn2 mtn mp1 mp2 mcp1 mcp2 mtp"),
-    "xfollower.xfast": ("fcs_fast", "mn1 mn2 mtn mp1 mp2 mtp"),
-    "xfollower.xload": ("follower_load", "mlp mln mlt msp msn mrp mrn"),
-    "xconvey": ("fcs_convey", "mn1 mn2 mcnx mcnz mtn mmid mp1 mp2 mcpx mcpz mtp"),
+    "xfollower.xfast": ("fcs_fast", "mn1 mn2 mcn1 mcn2 mtn mp1 mp2 mcp1 mcp2 mtp"),
+    "xfollower.xload": ("follower_load", "mlp mln mlt msp msn"),
+    "xconvey": ("fcs_convey", "mn1 mn2 mcnx mcnz mtn mmid mp1 mp2 mcpx mcpz mtp msx msz mcsx mcsz"),
 }
 CLAMPED = ("xconvey", "mcpz")
 # the z-side conveying pair, which a weak z-side cascode pushes out of saturation
@@ -159,6 +159,28 @@ def figures(log_text):
     return worst, min(clamped), z_pair, report
 
 
+def rail_offsets(log_text):
+    """the largest tn - rn and tp - rp over the four cases, each kept with its sign"""
+    offsets = []
+    for line in log_text.splitlines():
+        words = line.split()
+        if words[:1] == ["rails"]:
+            if len(words) != 3:
+                raise HeadroomError(f"garbled line: {line!r}")
+            try:
+                pair = (float(words[1]), float(words[2]))
+            except ValueError:
+                raise HeadroomError(f"no number in: {line!r}") from None
+            if any(value != value for value in pair):
+                raise HeadroomError(f"nan in: {line!r}")
+            offsets.append(pair)
+    if len(offsets) != 4:
+        raise HeadroomError(f"{len(offsets)} rail lines, 4 expected")
+    tn_rn = max((pair[0] for pair in offsets), key=abs)
+    tp_rp = max((pair[1] for pair in offsets), key=abs)
+    return tn_rn, tp_rp
+
+
 def main(environ=None):
     environ = os.environ if environ is None else environ
     paths = command_paths(environ, "headroom")
@@ -181,6 +203,7 @@ def main(environ=None):
         (workdir / "headroom.sp").write_text(deck)
         text = run_ngspice(workdir / "headroom.sp", TIMEOUT_S).read_text(errors="replace")
         worst, clamped, z_pair, report = figures(text)
+        tn_rn, tp_rp = rail_offsets(text)
     except (HeadroomError, SimulationError, OSError, KeyError) as error:
         print(f"headroom: error: {error}", file=sys.stderr)
         return 1
@@ -189,6 +212,8 @@ def main(environ=None):
     print(f"headroom_v = {worst:.6g}")
     print(f"cascode_clamped_v = {clamped:.6g}")
     print(f"z_pair_v = {z_pair:.6g}")
+    print(f"tn_rn_mv = {tn_rn * 1e3:.4g}")
+    print(f"tp_rp_mv = {tp_rp * 1e3:.4g}")
     return 0
 
 

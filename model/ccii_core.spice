@@ -1,5 +1,5 @@
 * the model in the core's place, with the same pins; its parameters are global .params
-.subckt ccii_core vdd vss iref y x z trim5 trim4 trim3 trim2 trim1 trim0
+.subckt ccii_core vdd vss iref y x z vrst trim5 trim4 trim3 trim2 trim1 trim0
 nmodel vdd vss y x z trim5 trim4 trim3 trim2 trim1 trim0 ccii_model
 * the reference pin sits near the bias block's 0.83 V at 10 uA
 riref iref vss 83k

@@ -1,6 +1,6 @@
 import pytest
 
-from measure.headroom import HeadroomError, figures, render, subcircuits, units
+from measure.headroom import HeadroomError, figures, rail_offsets, render, subcircuits, units
 
 CASES = ["case z 1.2 V, photocurrent 0 A", "case z 1.2 V, photocurrent 50u A",
          "case z 1.75 V, photocurrent 0 A", "case z 1.75 V, photocurrent 50u A"]
@@ -87,3 +87,27 @@ def test_template_marks_must_appear_once():
         render("a b", x=1)
     with pytest.raises(HeadroomError):
         render("{{x}} {{x}}", x=1)
+
+
+def rails_log(pairs):
+    return "\n".join(f"rails {tn_rn} {tp_rp}" for tn_rn, tp_rp in pairs)
+
+
+def test_rail_offsets_keep_the_largest_with_its_sign_in_either_order():
+    pairs = [(0.002, -0.001), (-0.008, 0.003), (0.004, -0.012), (0.001, 0.0)]
+    for order in (pairs, pairs[::-1]):
+        tn_rn, tp_rp = rail_offsets(rails_log(order))
+        assert tn_rn == pytest.approx(-0.008)
+        assert tp_rp == pytest.approx(-0.012)
+
+
+@pytest.mark.parametrize("text", [
+    rails_log([(0.001, 0.002)] * 3),
+    rails_log([(0.001, 0.002)] * 3) + "\nrails 0.001",
+    rails_log([(0.001, 0.002)] * 3) + "\nrails 0.001 nan",
+    rails_log([(0.001, 0.002)] * 3) + "\nrails 0.001 x",
+    "",
+])
+def test_missing_or_garbled_rail_lines_fail(text):
+    with pytest.raises(HeadroomError):
+        rail_offsets(text)

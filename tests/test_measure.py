@@ -355,15 +355,15 @@ def test_cmloop_margin_from_two_pole_data(capsys, tmp_path):
     poles = {"0": 100e6, "50u": 30e6}
     for light, second in poles.items():
         loop = two_pole(1000, 50e3, second)
-        for probe in ("cm", "rn"):
+        for probe in ("cm", "rn", "rp", "lv"):
             write_loop(tmp_path / f"cmloop_{probe}_{light}.txt", f"v{probe}", [loop(value) for value in frequency])
     write_loop(tmp_path / "cmloop_gm_0.txt", "vgm", positive_loop(0.47, 1e6))
     write_loop(tmp_path / "cmloop_gm_50u.txt", "vgm", positive_loop(0.52, 1e6))
     code, out = run_main(capsys, "cmloop", tmp_path)
     assert code == 0
     margins = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith("cm_pm_deg")]
-    expected = [two_pole_margin(1000, 50e3, poles[light])[1] for light in ("0", "0", "50u", "50u")]
+    expected = [two_pole_margin(1000, 50e3, poles[light])[1] for light in ("0",) * 4 + ("50u",) * 4]
     assert margins == pytest.approx(expected, abs=0.2)
-    assert expected[0] - expected[2] > 10
+    assert expected[0] - expected[4] > 10
     gains = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith("cgm_loop_gain")]
     assert gains == pytest.approx([0.47, 0.52], abs=0.005)

@@ -145,7 +145,7 @@ def test_deck_drives_the_code():
     lines = deck.splitlines()
     assert lines[0] == "trim operating point"
     assert lines[1:3] == [".include /signoff/header.spice", ".include /signoff/cells.spice"]
-    assert "xcore vdd vss iref y x z trim5 trim4 trim3 trim2 trim1 trim0 ccii_core" in lines
+    assert "xcore vdd vss iref y x z vrst trim5 trim4 trim3 trim2 trim1 trim0 ccii_core" in lines
     levels = {line.split()[0]: line.split()[3] for line in lines if re.match(r"vt\d ", line)}
     assert levels == {"vt5": "{vdd}", "vt4": "0", "vt3": "0", "vt2": "{vdd}", "vt1": "0",
                       "vt0": "{vdd}"}

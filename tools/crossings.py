@@ -18,6 +18,7 @@ BENCHES = [
     ("trimdac", "trimdac"),
     ("integrator", "channel"),
     ("zclamp", "clamp"),
+    ("conveyor stack", "headroom"),
 ]
 
 # one bench a worker, its corners in turn, so that no two runs share a build folder

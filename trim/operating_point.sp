@@ -16,6 +16,8 @@ riref vdd iref 100meg
 * input and photodiode, returned to the Y potential
 vy ysrc 0 {yv}
 ry ysrc y 1k
+vrst vrstsrc 0 1.25
+rvrst vrstsrc vrst 100
 vpd pdret 0 1.5
 rpd x pdret 1meg
 cpd x pdret 2p
@@ -39,7 +41,7 @@ rt1 t1 trim1 1k
 vt0 t0 0 ${trim0}
 rt0 t0 trim0 1k
 
-xcore vdd vss iref y x z trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
+xcore vdd vss iref y x z vrst trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
 
 .control
 set num_threads=1

@@ -7,15 +7,14 @@ the X current to Z (Iz = -Ix) into a 4 pF cap_cmim integrator with an NMOS reset
 cancels the Y-to-X offset, and a bias block feeds every block from one reference current.
 
 ```
-            +----------------------------- follower ------------------------------+
-   Y ------>| fcs_gain --> sp/sn (common mode held at Y) --> follower_load (M_L) --+ |
-   X --+--->|                  ^ trimdac                                         | |
-       |    | fcs_fast (constant-gm tails) -----------------------------------> bp/bn
-       |    +----------------------------------------------------------------------+
-       |                                      1:4 diode loads between rails rn and rp
-       +<------ X side ---- fcs_convey <-----------------------------------------+
-                            Z side ----> Z ----> zclamp, integrator (cap_cmim, reset to VRST)
-   IREF --> bias, convey_bias --> vb2 vbc1 vbc2 vbfn vbfp vbt vbdac, rn rp vbc1x vbc1c vbc2c vcn vcp vcl
+            +------------------------------ follower -------------------------------+
+   Y ------>| fcs_gain --> sp/sn (common mode held at Y) --> follower_load (M_L) ----> gpx/gpz
+   X --+--->|                  ^ trimdac                                            |  1:3 pmos diodes from rp
+       |    | fcs_fast (constant-gm tails, cascoded drains) -----------------------> gnx/gnz
+       |    +-----------------------------------------------------------------------+  1:4 nmos diodes to rn
+       +<------ X side ---- fcs_convey (pmos pair on gpx/gpz, nmos pair on gnx/gnz)
+                            Z side ----> Z ----> zclamp (level 1.52 VRST), integrator (cap_cmim, reset to VRST)
+   IREF --> bias, convey_bias --> vb2 vbc1 vbc2 vbfn vbfp vbt vbdac, rn rp vbc1x vbc1c vbc2c vcn vcp
 ```
 
 ## Results
@@ -66,9 +65,10 @@ by `make crossings` with the same extracted cells.
 | noise_stretch | 6.48 pA/rtHz | at most 6 | ss_hot | missed, stretch |
 | offset_drift | 0.86 mV | at most 1 mV | tt, 25 samples | met, stretch |
 
-The rows not met, the crossing that misses (the clamp at ff, 3.0 V, 125 C), and every part of the
-specification not built yet (the loop bench at 50 uA, the layout of the blocks not drawn) are listed in signoff/pending,
-which CI prints.
+The rows not met, the crossings that miss (the stack headroom at ff, 3.0 V, 125 C, at ss, 125 C with
+best-case resistors and at ff_cold with Y at 1.55 V, and the photodiode-load margin at the first two),
+and every part of the specification not built yet (the layout of the blocks not drawn) are listed in
+signoff/pending, which CI prints.
 
 ## Layout
 
@@ -81,11 +81,11 @@ layout/rules.py measures LU.b and the wide-metal spacing on each GDS. Areas are 
 | cell | size (um) | area (um2) | row of its own |
 |---|---|---|---|
 | fcs_gain | 41.8 x 75.3 | 3149 | tail excess into the follower load, 4 to 12 uA |
-| fcs_fast | 58.6 x 79.8 | 4678 | g_F at 10 MHz, at least 0.6 mS |
-| fcs_convey | 244.5 x 408.2 | 99816 | current gain, -1.01 to -0.99 |
+| fcs_fast | 58.6 x 97.6 | 5718 | g_F at 10 MHz, at least 0.6 mS |
+| fcs_convey | 271.6 x 415.7 | 112915 | current gain, -1.01 to -0.99 |
 | bias | 136.0 x 114.9 | 15626 | fcs_fast tail current, at most 250 uA |
 
-The drawn core takes 0.123 mm2. follower_load, convey_bias, trimdac, zclamp and the integrator are
+The drawn core takes 0.137 mm2. follower_load, convey_bias, trimdac, zclamp and the integrator are
 not drawn yet and not in that figure.
 
 | fcs_gain | fcs_fast | bias |
