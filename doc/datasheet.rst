@@ -184,10 +184,11 @@ the attempts recorded in the design notes.
 .. include:: datasheet/figures.rst
 
 At the crossings of the ranges beyond the four corners (doc/crossings.rst, ``make crossings`` on
-the same extracted core), every row holds but two. phase_margin_photodiode reads 34.3 to 44.1 deg.
-At ff, 3.0 V and 125 C the clamp carries 2.89 mA at Z = 1.75 V against its 10 nA (it takes 50 uA
-at 1.67 V), and the channel reads 0.489 V against its 0.485 V limit. The loop bench runs dark only,
-so the loop's pole figures at 50 uA are not stated.
+the same extracted core), every row holds but two. The stack headroom reads 0.042 V at ff, 3.0 V and
+125 C (fcs_fast's NMOS cascode at 50 uA) and at ss, 3.0 V and 125 C with best-case resistors (the
+Z-side PMOS pair at Z = 1.75 V and 50 uA), and 0.073 V at ff_cold with Y at 1.55 V, against its
+0.1 V. phase_margin_photodiode reads 44.9 and 44.3 deg at the first two of these, against 45 deg.
+The clamp holds at every crossing (at most 6.6 nA at 1.75 V, 50 uA by 1.894 V).
 
 Curves
 ------
@@ -241,7 +242,9 @@ through the trim bench, and its offset_trimmed row requires the trimmed offset t
 0.5 mV. Between code 0 and code 63 the DAC must reach at least 16 mV below and 15.5 mV above the
 offset at code 32, in steps of 0.25 to 0.75 mV, on every process corner.
 
-The procedure was run on 1000 draws of the Verilog-A model (``make yield``, seed 20260), with the
+The procedure was run on 1000 draws of the Verilog-A model (``make yield``, seed 20260) of
+Revision 2 of the circuit; it has not been run again on Revision 3, whose untrimmed offset is
+2.62 mV sigma over the 25 samples of the sign-off (2.33 in Revision 2). The draws took the
 untrimmed offset, the six bit weights and the dark Z current drawn from their spread over 25
 mismatch samples of the extracted core at tt. Every draw trimmed within 0.5 mV. The offset went
 from 2.33 mV sigma before trim to 0.181 mV sigma after it, and the worst draw ended at -0.371 mV.

@@ -1151,6 +1151,14 @@ of them still trimmed within 0.5 mV.
 Planted faults
 --------------
 
+In Revision 3 the slip is mcpz drawn 80 um in place of 240 um (one finger a unit in place of three,
+schematic and layout alike), and it is aimed at the headroom row again, which the design now meets.
+The faults group of ``signoff run signoff/ccii.toml`` in the CI run of 229386d, with the fault still
+aimed at z_pair_saturation, found that row met under the slip: the Z-side pair mp2 at 50 uA read
+0.060, 0.010, 0.126 and 0.096 V at tt, ss_hot, ss_cold and ff_cold (0.114 to 0.139 V without the
+slip), above the row's 0 V but below the headroom row's 0.1 V at three corners. The text below
+describes Revision 2.
+
 The Z-side cascode slip (mcpz drawn 30 um in place of 90 um, schematic and layout alike) was first
 aimed at the headroom row, which the design misses at every corner without it. It is now aimed at
 z_pair_saturation, a row of the project's own on the Z-side conveying pair mp2: its V_ds - V_dsat
@@ -1263,6 +1271,17 @@ integration. After the clamp change both read 0.488 and 0.495 V on the schematic
 
 Stretch rows
 ------------
+
+In Revision 3 (the CI run of 229386d, extracted core) noise_stretch reads 5.13 pA/rtHz at ss_hot and
+is met, without the bias-line filter that the plan proposed. The noise bench's list in that run
+names the tail resistors (1.83 to 1.91 pA/rtHz each) and tail devices (1.80 and 1.88) first, as
+before, and then mnp and mpref of the IREF mirror at 1.08 and 0.88 pA/rtHz, against 2.69 and 2.19
+in Revision 2. The mirror's noise reached X through rn, which then set both conveyor halves' gates;
+each rail now carries only its half's common mode, which the pair rejects. The twelve largest carry
+95 % of the noise power, and the tail filters' rhigh resistors (0.85 and 0.74) now appear among them.
+offset_drift reads 1.16 mV at worst (sample 19 of 25, against 1 mV; 0.86 mV in Revision 2 on the same
+seeds); the untrimmed offset sigma rose from 2.33 to 2.62 mV with the new input, and the drift grows
+with it. The text below describes Revision 2.
 
 noise_stretch reads 6.48 pA/rtHz at ss_hot against 6 on the extracted core (signoff run) and 6.34
 on the schematic. The largest contributions are listed under Noise contributions: the two tail

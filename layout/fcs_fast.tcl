@@ -45,6 +45,14 @@ proc dummy_to_ring {inst x} {
 }
 
 # metal3 track across a ring, dropped to its metal1 sides
+# an n-well with its ring, the row's end dummies tied to it
+proc well_ring {box left right} {
+    rect nwell {*}$box
+    ring n {*}$box
+    dummy_to_ring $left [expr {[lindex $box 0] + 0.2}]
+    dummy_to_ring $right [expr {[lindex $box 2] - 0.2}]
+}
+
 proc ring_track {y x1 x2} {
     set a [expr {$x1 + 0.18}]
     set b [expr {$x2 - 0.18}]
@@ -206,10 +214,7 @@ set cx1 [expr {$xc - 11.8}]
 set cx2 [expr {$xc + 11.8}]
 set cy2 [expr {$ycp + 4.95}]
 set cring [list $cx1 $cy1 $cx2 $cy2]
-rect nwell {*}$cring
-ring n {*}$cring
-dummy_to_ring mcpdl [expr {$cx1 + 0.2}]
-dummy_to_ring mcpdr [expr {$cx2 - 0.2}]
+well_ring $cring mcpdl mcpdr
 
 # pmos pair mp1 (y) and mp2 (x), 4 um fingers, in a well of its own on tp
 set py1 [expr {$cy2 + 3.3}]
@@ -219,10 +224,7 @@ pair_row mp p 4 $yp tp {cpx cpz}
 set px1 [expr {$xc - 25.8}]
 set px2 [expr {$xc + 25.8}]
 set pring [list $px1 $py1 $px2 [expr {$py1 + 7.9}]]
-rect nwell {*}$pring
-ring n {*}$pring
-dummy_to_ring mpd0 [expr {$px1 + 0.2}]
-dummy_to_ring mpd1 [expr {$px2 - 0.2}]
+well_ring $pring mpd0 mpd1
 
 ring_track $yp $px1 $px2
 

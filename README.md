@@ -21,49 +21,52 @@ cancels the Y-to-X offset, and a bias block feeds every block from one reference
 
 The datasheet, doc/datasheet.rst, describes the macro with its pins, figures, curves, trim procedure
 and model. The production trim on 1000 draws of the model is recorded in doc/trim_yield.rst
-(`make yield`, every draw within 0.5 mV). Every figure below comes from `signoff run signoff/ccii.toml` in the CI run of 1cfd47d on
-a clean clone, which simulates fcs_gain, fcs_fast, fcs_convey and bias from their extracted layout
+(`make yield`, every draw within 0.5 mV); that record was made on Revision 2 of the circuit and has
+not been run again on Revision 3. Every figure below comes from the spec group of
+`signoff run signoff/ccii.toml` in the CI run of 229386d on a clean clone (its faults group missed
+the planted Z-side cascode slip, which the next commit aims at the headroom row), which simulates fcs_gain, fcs_fast, fcs_convey and bias from their extracted layout
 (capacitance only, parallel fingers merged) and the blocks not drawn yet from their schematics. The
 model rows compare the Verilog-A model, with its parameters fitted at each corner, against the same
 core. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C) and ff_cold
 (3.6 V, -40 C). Where a bench runs at 0 and 50 uA of photocurrent, the worse
-value is given. The same rows on the schematic, and the cause of every move of more than 5 %, are
-in doc/design_notes.rst. The runs at the crossings of the ranges are in doc/crossings.rst, written
+value is given. The same rows on the schematic of Revision 2, and the cause of every move of more
+than 5 % there, are in doc/design_notes.rst; for Revision 3 the notes give the moves that were
+looked into (the slow path and r_x). The runs at the crossings of the ranges are in doc/crossings.rst, written
 by `make crossings` with the same extracted cells.
 
 | row | worst value | limit | where | status |
 |---|---|---|---|---|
-| offset_trimmed | 0.306 mV | within 0.5 mV | tt, 25 mismatch samples | met |
-| offset_untrimmed_sigma | 2.33 mV | at most 4 mV | tt, 25 samples | met |
-| current_gain | -1.0001 A/A | -0.99 to -1.01 | ss_hot | met |
-| bandwidth | 254 MHz | at least 60 MHz | ss_hot | met |
-| rx | 28.1 Ohm | at most 30 Ohm | ss_hot, 50 uA | met |
-| noise | 6.48 pA/rtHz | at most 10 | ss_hot | met |
-| phase_margin (10 pF) | 54.4 deg | at least 50 | ss_hot | met |
-| phase_margin_photodiode | 37.1 deg | at least 45 | ss_hot, dark | missed |
-| power | 2.29 mW | at most 2.4 mW | tt | met |
-| channel_typical | 0.497 V | 0.485 to 0.515 V | tt | met |
-| integrator | 0.496 V | 0.485 to 0.515 V | ff_cold (0.496 to 0.497 V over the corners) | met |
-| startup | 15.9 us | at most 50 us | ss_cold | met |
-| trim_reach_low | -18.3 mV | at most -16 mV | ff_cold, 27 C, 3.3 V | met |
-| trim_reach_high | 17.7 mV | at least 15.5 mV | ff_cold, 27 C, 3.3 V | met |
-| trim_step_max | 0.664 mV | at most 0.75 mV | ss, 27 C, 3.3 V | met |
-| trim_step_min | 0.570 mV | at least 0.25 mV | ff, 27 C, 3.3 V | met |
-| model_bandwidth | -7.8 % | within 15 % | ff_cold (-7.3 to -7.8 % over the corners), model against the extracted core | met |
-| z_offset_nominal (own row) | -0.0125 uA | within 0.05 uA | ff_cold | met |
-| z_offset_sigma (own row) | 0.111 uA | at most 0.1 uA | tt, 25 samples | missed |
-| g_hf_sigma (own row) | 2.9 % | at most 3 % | tt, 25 samples | met |
-| model_trim_step (own row) | 0.673 mV | 0.25 to 0.75 mV | ss, 27 C, 3.3 V, largest step of the model's own trim transfer | met |
-| overload (own row) | 0.495 V | 0.485 to 0.515 V | ss_hot | met |
-| headroom (own row) | 0.087 V | at least 0.1 V | ss_hot, conveyor pmos tail | missed |
-| headroom_clamped (own row) | 0.051 V | at least 0 V | ss_hot | met |
-| z_pair_saturation (own row) | 0.095 V | at least 0 V | ff_cold, z-side conveying pair | met |
-| clamp_leakage (own row) | 4.6 nA | at most 10 nA | ss_hot, z at 1.75 V | met |
-| clamp_onset (own row) | 1.97 V | at most 2.0 V | ss_cold | met |
-| cm_phase_margin (own row) | 46.7 deg | at least 45 deg | ff_cold, rn follower | met |
+| offset_trimmed | 0.316 mV | within 0.5 mV | tt, 25 mismatch samples | met |
+| offset_untrimmed_sigma | 2.62 mV | at most 4 mV | tt, 25 samples | met |
+| current_gain | -1.0000 A/A | -0.99 to -1.01 | every corner | met |
+| bandwidth | 264 MHz | at least 60 MHz | ss_hot | met |
+| rx | 28.9 Ohm | at most 30 Ohm | ss_hot, 50 uA | met |
+| noise | 5.13 pA/rtHz | at most 10 | ss_hot | met |
+| phase_margin (10 pF) | 54.6 deg | at least 50 | ss_hot, dark | met |
+| phase_margin_photodiode | 45.8 deg | at least 45 | ff_cold and ss_hot, dark | met |
+| power | 2.38 mW | at most 2.4 mW | tt | met |
+| channel_typical | 0.492 V | 0.485 to 0.515 V | tt | met |
+| integrator | 0.490 V | 0.485 to 0.515 V | ff_cold (0.490 to 0.492 V over the corners) | met |
+| startup | 6.8 us | at most 50 us | ss_cold | met |
+| trim_reach_low | -18.4 mV | at most -16 mV | ff_cold, 27 C, 3.3 V | met |
+| trim_reach_high | 17.8 mV | at least 15.5 mV | ff_cold, 27 C, 3.3 V | met |
+| trim_step_max | 0.667 mV | at most 0.75 mV | ss, 27 C, 3.3 V | met |
+| trim_step_min | 0.572 mV | at least 0.25 mV | ff, 27 C, 3.3 V | met |
+| model_bandwidth | -10.8 % | within 15 % | ff_cold (-10.1 to -10.8 % over the corners), model against the extracted core | met |
+| z_offset_nominal (own row) | -0.0136 uA | within 0.05 uA | ss_hot | met |
+| z_offset_sigma (own row) | 0.109 uA | at most 0.1 uA | tt, 25 samples | missed |
+| g_hf_sigma (own row) | 1.5 % | at most 3 % | tt, 25 samples | met |
+| model_trim_step (own row) | 0.667 mV | 0.25 to 0.75 mV | ss, 27 C, 3.3 V, largest step of the model's own trim transfer | met |
+| overload (own row) | 0.491 V | 0.485 to 0.515 V | ff_cold | met |
+| headroom (own row) | 0.102 V | at least 0.1 V | ss_hot, z-side pmos pair at 50 uA | met |
+| headroom_clamped (own row) | 0.060 V | at least 0 V | ss_hot | met |
+| z_pair_saturation (own row) | 0.102 V | at least 0 V | ss_hot, z-side conveying pair | met |
+| clamp_leakage (own row) | 3.9 nA | at most 10 nA | ss_hot, z at 1.75 V | met |
+| clamp_onset (own row) | 1.876 V | at most 2.0 V | ff_cold | met |
+| cm_phase_margin (own row) | 49.4 deg | at least 45 deg | ss_cold, clamp level servo | met |
 | cgm_loop_gain (own row) | 0.538 | at most 0.8 | ss_cold | met |
-| noise_stretch | 6.48 pA/rtHz | at most 6 | ss_hot | missed, stretch |
-| offset_drift | 0.86 mV | at most 1 mV | tt, 25 samples | met, stretch |
+| noise_stretch | 5.13 pA/rtHz | at most 6 | ss_hot | met, stretch |
+| offset_drift | 1.16 mV | at most 1 mV | tt, sample 19 of 25 | missed, stretch |
 
 The rows not met, the crossings that miss (the stack headroom at ff, 3.0 V, 125 C, at ss, 125 C with
 best-case resistors and at ff_cold with Y at 1.55 V, and the photodiode-load margin at the first two),
