@@ -9,7 +9,7 @@ xload vdd vss y sp sn gpx gpz iref vb2 tgn vfcp vfcn cmo cmi follower_load
 xrails vdd vss iref vb2 rn rns rp rps vbc1x vbc1c vbc2c vcn vcp convey_bias
 xconvey vdd vss gnx gnz gpx gpz x z rn rp vbc1x vbc1c vbc2c vcn vcp vbt tgn fcs_convey
 xtrim vdd vss sp sn vbdac trim5 trim4 trim3 trim2 trim1 trim0 trimdac
-xclamp vdd vss z vrst iref lfb lfbs zclamp
+xclamp vdd vss z vrst iref lv lvs zclamp
 
 * probes: series voltage from driver to sense line, shunt current into the sense line
 vcm cmi cmo dc 0 ac 0
@@ -18,8 +18,8 @@ vrn rns rn dc 0 ac 0
 irn 0 rns dc 0 ac 0
 vrp rps rp dc 0 ac 0
 irp 0 rps dc 0 ac 0
-vlv lfbs lfb dc 0 ac 0
-ilv 0 lfbs dc 0 ac 0
+vlv lvs lv dc 0 ac 0
+ilv 0 lvs dc 0 ac 0
 vgm vbfg vbfp dc 0 ac 0
 igm 0 vbfg dc 0 ac 0
 
@@ -56,44 +56,21 @@ foreach light 0 50u
   wrdata cmloop_cm_{$light}.txt sweep drive sense i(vcm)
   destroy all
 
-  alter vrn acmag = 1
-  ac dec 20 1e3 3e9
-  set voltageplot = $curplot
-  alter vrn acmag = 0
-  alter irn acmag = 1
-  ac dec 20 1e3 3e9
-  alter irn acmag = 0
-  let sweep = real({$voltageplot}.frequency)
-  let drive = {$voltageplot}.v(rn)
-  let sense = {$voltageplot}.v(rns)
-  wrdata cmloop_rn_{$light}.txt sweep drive sense i(vrn)
-  destroy all
-
-  alter vrp acmag = 1
-  ac dec 20 1e3 3e9
-  set voltageplot = $curplot
-  alter vrp acmag = 0
-  alter irp acmag = 1
-  ac dec 20 1e3 3e9
-  alter irp acmag = 0
-  let sweep = real({$voltageplot}.frequency)
-  let drive = {$voltageplot}.v(rp)
-  let sense = {$voltageplot}.v(rps)
-  wrdata cmloop_rp_{$light}.txt sweep drive sense i(vrp)
-  destroy all
-
-  alter vlv acmag = 1
-  ac dec 20 1e3 3e9
-  set voltageplot = $curplot
-  alter vlv acmag = 0
-  alter ilv acmag = 1
-  ac dec 20 1e3 3e9
-  alter ilv acmag = 0
-  let sweep = real({$voltageplot}.frequency)
-  let drive = {$voltageplot}.v(lfb)
-  let sense = {$voltageplot}.v(lfbs)
-  wrdata cmloop_lv_{$light}.txt sweep drive sense i(vlv)
-  destroy all
+  * the rail followers and the clamp level servo, each driving a node whose sense line is its name with s
+  foreach probe rn rp lv
+    alter v{$probe} acmag = 1
+    ac dec 20 1e3 3e9
+    set voltageplot = $curplot
+    alter v{$probe} acmag = 0
+    alter i{$probe} acmag = 1
+    ac dec 20 1e3 3e9
+    alter i{$probe} acmag = 0
+    let sweep = real({$voltageplot}.frequency)
+    let drive = {$voltageplot}.v({$probe})
+    let sense = {$voltageplot}.v({$probe}s)
+    wrdata cmloop_{$probe}_{$light}.txt sweep drive sense i(v{$probe})
+    destroy all
+  end
 
   alter vgm acmag = 1
   ac dec 20 1e3 3e9

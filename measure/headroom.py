@@ -118,6 +118,17 @@ def render(template, **fields):
     return template
 
 
+def number(word, line):
+    """a figure of an echoed line, which must be a number and not nan"""
+    try:
+        value = float(word)
+    except ValueError:
+        raise HeadroomError(f"no number in: {line!r}") from None
+    if value != value:
+        raise HeadroomError(f"nan in: {line!r}")
+    return value
+
+
 def figures(log_text):
     """headroom_v over the four cases, cascode_clamped_v and z_pair_v, from the echoed units"""
     cases = {}
@@ -131,12 +142,7 @@ def figures(log_text):
         elif words[:1] == ["unit"] or words[:1] == ["clamped"]:
             if len(words) != 4:
                 raise HeadroomError(f"garbled line: {line!r}")
-            try:
-                value = float(words[3])
-            except ValueError:
-                raise HeadroomError(f"no number in: {line!r}") from None
-            if value != value:
-                raise HeadroomError(f"nan in: {line!r}")
+            value = number(words[3], line)
             if words[0] == "clamped":
                 clamped.append(value)
             elif case is None:
@@ -167,13 +173,7 @@ def rail_offsets(log_text):
         if words[:1] == ["rails"]:
             if len(words) != 3:
                 raise HeadroomError(f"garbled line: {line!r}")
-            try:
-                pair = (float(words[1]), float(words[2]))
-            except ValueError:
-                raise HeadroomError(f"no number in: {line!r}") from None
-            if any(value != value for value in pair):
-                raise HeadroomError(f"nan in: {line!r}")
-            offsets.append(pair)
+            offsets.append((number(words[1], line), number(words[2], line)))
     if len(offsets) != 4:
         raise HeadroomError(f"{len(offsets)} rail lines, 4 expected")
     tn_rn = max((pair[0] for pair in offsets), key=abs)
