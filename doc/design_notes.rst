@@ -230,6 +230,17 @@ Design runs of the schematic with ``signoff sim signoff/ccii.toml BENCH --schema
   below).
 - The reviewer's findings R7-1 (dark Z current -67 to -112 nA), R7-2 (rail followers near 20 deg),
   R7-6 (the headroom bench checked Z at 1.80 V at 50 uA) and R7-11 (tail lines) were fixed as above.
+- The benches that drive the core without core_fixture.inc (trimdac, model_core, model_check and
+  the trim deck) left the new VRST pin floating. The clamp servo's input gate then made the matrix
+  singular at every operating point, each code of the trimdac bench fell back to the 100 us
+  transient and one corner took over 20 minutes. Each of them now drives VRST through 100 Ohm.
+- The model bench's core deck had no optran line, so ngspice's default transient operating point
+  failed at ff_cold ("timestep too small", in a full signoff run of the final circuit before CI).
+  model_core, model_loop and model_check now set the same optran as the other benches.
+- Changing mcpx to 180u and the tail filters to 85 squares in the layout script first broke LVS: the
+  wider cascode rows ran onto their well ring and the shorter resistors' heads no longer met the
+  tgn and tgp trunks. The ring was widened and the heads rewired (``signoff run
+  signoff/fcs_convey.toml``, SIGNOFF PASS).
 
 Pole table of Revision 3
 ~~~~~~~~~~~~~~~~~~~~~~~~
