@@ -17,9 +17,10 @@ xcore vdd vss iref y x z vrst trim5 trim4 trim3 trim2 trim1 trim0 ccii_core
 set num_threads=1
 * with light, gmin and source stepping fail and the operating point comes from a transient; steps above 10 ns ran into nan at ss_cold
 optran 1 1 1 5n 100u 0
-save v(z) @n.xcore.xclamp.xmcl.nsg13_hv_nmos[ids] @n.xcore.xclamp.xmcs.nsg13_hv_pmos[ids]
+save v(z) @n.xcore.xclamp.xmcl.nsg13_hv_nmos[ids]
 dc vz 1.5 2.1 5m
-let iclamp = @n.xcore.xclamp.xmcl.nsg13_hv_nmos[ids] + @n.xcore.xclamp.xmcs.nsg13_hv_pmos[ids]
+* only mcl draws current from z
+let iclamp = @n.xcore.xclamp.xmcl.nsg13_hv_nmos[ids]
 let vzpin = v(z)
 meas dc leak find iclamp when vzpin = 1.75
 meas dc onset find vzpin when iclamp = 50u rise = 1

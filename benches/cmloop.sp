@@ -9,7 +9,7 @@ xload vdd vss y sp sn gpx gpz iref vb2 tgn vfcp vfcn cmo cmi follower_load
 xrails vdd vss iref vb2 rn rns rp rps vbc1x vbc1c vbc2c vcn vcp convey_bias
 xconvey vdd vss gnx gnz gpx gpz x z rn rp vbc1x vbc1c vbc2c vcn vcp vbt tgn fcs_convey
 xtrim vdd vss sp sn vbdac trim5 trim4 trim3 trim2 trim1 trim0 trimdac
-xclamp vdd vss z vrst iref lv lvs zclamp
+xclamp vdd vss z vrst iref vb2 lv lvs zclamp
 
 * probes: series voltage from driver to sense line, shunt current into the sense line
 vcm cmi cmo dc 0 ac 0

@@ -34,7 +34,7 @@ cpd x xq 2p
 rz z zref 1k
 cz z 0 1p
 vzref zref 0 1.25
-xclamp vdd vss z vrst iref cfb cfb zclamp
+xclamp vdd vss z vrst iref vb2 cfb cfb zclamp
 
 * both sensed into the cell's pins
 vxsense x xpin 0

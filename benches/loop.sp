@@ -8,7 +8,7 @@ xfollower vdd vss y xs sp sn gnx gnz gpx gpz iref vb2 vbc1 vbc2 vbfn vbfp tgn fo
 xrails vdd vss iref vb2 rn rn rp rp vbc1x vbc1c vbc2c vcn vcp convey_bias
 xconvey vdd vss gnx gnz gpx gpz xc z rn rp vbc1x vbc1c vbc2c vcn vcp vbt tgn fcs_convey
 xtrim vdd vss sp sn vbdac trim5 trim4 trim3 trim2 trim1 trim0 trimdac
-xclamp vdd vss z vrst iref cfb cfb zclamp
+xclamp vdd vss z vrst iref vb2 cfb cfb zclamp
 
 * series drive at the sense gates, dc loop closed; vconvey reads the x-side current
 vinject xs x dc 0 ac 1

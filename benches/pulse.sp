@@ -60,10 +60,6 @@ meas tran zhigh max v(z) from=9.5u to=11u
 let hold_low_mv = 1e3 * zlow
 echo "z during and after the 1 us hold: from $&hold_low_mv mV about vrst up to $&zhigh V"
 
-* waveform for the datasheet plot
-set wr_singlescale
-set wr_vecnames
-wrdata pulse.txt v(z) v(x) v(y)
 print pulse_order_mv hold_low_mv
 .endc
 .end

@@ -4,27 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {sense device with its gate one v_sg of its replica under lvl} -20 300 0 0 0.25 0.25 {}
-T {6 MOhm keeps mcl off until the sense current nears 0.1 uA} -20 330 0 0 0.25 0.25 {}
-T {so the clamp goes from 10 nA to 50 uA within about 90 mV at 125 C} -20 360 0 0 0.25 0.25 {}
+T {pair compares z with lvl, 10u/0.5u near weak inversion at 3.9 uA} -20 -420 0 0 0.25 0.25 {}
+T {tail from vb2, its current sets how fast cg slews} -20 -390 0 0 0.25 0.25 {}
+T {z-side mirror pulls cg to vss while z is under lvl} -20 160 0 0 0.25 0.25 {}
+T {md to mcl is 1:32, so the clamp takes up to 125 uA} 580 160 0 0 0.25 0.25 {}
+T {and cg moves both ways at a low impedance} 580 190 0 0 0.25 0.25 {}
+T {wire load estimates} 1180 160 0 0 0.25 0.25 {}
 T {level servo} -20 -1050 0 0 0.25 0.25 {}
 T {miller cap, rz nulls its zero} 1240 -620 0 0 0.25 0.25 {}
-T {divider sets lvl to 1.52 vrst} 1800 -900 0 0 0.25 0.25 {}
+T {wide mpass and a 1.25 uA tail keep g_m2 above g_m1,} 1240 -590 0 0 0.25 0.25 {}
+T {so rz fits between their inverses} 1240 -560 0 0 0.25 0.25 {}
+T {divider sets lvl to 1.476 vrst} 1800 -900 0 0 0.25 0.25 {}
 T {fb and fbs are joined in ccii_core, apart for the loop probe} 1800 -720 0 0 0.25 0.25 {}
-T {mr replicates mcs at its turn-on density} 980 -380 0 0 0.25 0.25 {}
-T {vcl one v_sg below lvl, so mcs turns on at z = lvl} 1460 -270 0 0 0.25 0.25 {}
-T {whatever its threshold and the supply} 1460 -240 0 0 0.25 0.25 {}
-T {cl holds vcl} 1460 -60 0 0 0.25 0.25 {}
-N 20 -30 20 -10 {lab=cg}
-N -40 -60 -20 -60 {lab=vcl}
-N 20 -110 20 -90 {lab=z}
-N 20 -60 120 -60 {lab=vdd}
-N 20 130 20 150 {lab=cg}
-N 20 210 20 230 {lab=vss}
-N 660 -50 660 -30 {lab=z}
-N 600 0 620 0 {lab=cg}
-N 660 30 660 50 {lab=vss}
-N 660 0 760 0 {lab=vss}
 N 20 -950 20 -930 {lab=vdd}
 N 20 -870 20 -850 {lab=oa}
 N -40 -900 -20 -900 {lab=ob}
@@ -57,36 +48,48 @@ N 1620 -950 1620 -930 {lab=lvl}
 N 1620 -870 1620 -850 {lab=fb}
 N 1620 -770 1620 -750 {lab=fb}
 N 1620 -690 1620 -670 {lab=vss}
-N 1020 -290 1020 -270 {lab=lvl}
-N 1020 -210 1020 -190 {lab=vcl}
-N 960 -240 980 -240 {lab=vcl}
-N 1020 -240 1120 -240 {lab=vdd}
-N 1020 -110 1020 -90 {lab=vcl}
-N 1020 -30 1020 -10 {lab=vss}
-N 960 -60 980 -60 {lab=vb1}
-N 1020 -60 1120 -60 {lab=vss}
-N 1300 -110 1300 -90 {lab=vcl}
-N 1300 -30 1300 -10 {lab=vss}
+N 20 -350 20 -330 {lab=vdd}
+N -40 -300 -20 -300 {lab=vb2}
+N 20 -300 120 -300 {lab=vdd}
+N 20 -270 20 -250 {lab=cs}
+N 20 -210 20 -190 {lab=cs}
+N -40 -160 -20 -160 {lab=z}
+N 20 -160 120 -160 {lab=vdd}
+N 20 -130 20 -110 {lab=a}
+N 320 -210 320 -190 {lab=cs}
+N 260 -160 280 -160 {lab=lvl}
+N 320 -160 420 -160 {lab=vdd}
+N 320 -130 320 -110 {lab=cg}
+N 20 -10 20 10 {lab=a}
+N -40 40 -20 40 {lab=a}
+N 20 40 120 40 {lab=vss}
+N 20 70 20 90 {lab=vss}
+N 320 -10 320 10 {lab=cg}
+N 260 40 280 40 {lab=a}
+N 320 40 420 40 {lab=vss}
+N 320 70 320 90 {lab=vss}
+N 620 -10 620 10 {lab=cg}
+N 560 40 580 40 {lab=cg}
+N 620 40 720 40 {lab=vss}
+N 620 70 620 90 {lab=vss}
+N 920 -10 920 10 {lab=z}
+N 860 40 880 40 {lab=cg}
+N 920 40 1020 40 {lab=vss}
+N 920 70 920 90 {lab=vss}
+N 1200 -10 1200 10 {lab=cg}
+N 1200 70 1200 90 {lab=vss}
+N 1320 -10 1320 10 {lab=a}
+N 1320 70 1320 90 {lab=vss}
+N 1440 -10 1440 10 {lab=cs}
+N 1440 70 1440 90 {lab=vss}
 C {iopin.sym} -480 -120 0 0 {name=p1 sim_pinnumber=1 lab=vdd}
 C {iopin.sym} -480 -80 0 0 {name=p2 sim_pinnumber=2 lab=vss}
 C {iopin.sym} -480 -40 0 0 {name=p3 sim_pinnumber=3 lab=z}
 C {ipin.sym} -480 0 0 0 {name=p4 sim_pinnumber=4 lab=vrst}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -60 0 0 {name=mcs w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 20 180 0 0 {name=rcg w=0.5u l=2208u model=rhigh body=vss b=0 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=mcl w=20u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -10 0 1 {name=l1 lab=cg}
-C {lab_pin.sym} -40 -60 0 0 {name=l2 lab=vcl}
-C {lab_pin.sym} 20 -110 0 1 {name=l3 lab=z}
-C {lab_pin.sym} 120 -60 0 1 {name=l4 lab=vdd}
-C {lab_pin.sym} 20 130 0 1 {name=l5 lab=cg}
-C {lab_pin.sym} 20 230 0 1 {name=l6 lab=vss}
-C {lab_pin.sym} 660 -50 0 1 {name=l7 lab=z}
-C {lab_pin.sym} 600 0 0 0 {name=l8 lab=cg}
-C {lab_pin.sym} 660 50 0 1 {name=l9 lab=vss}
-C {lab_pin.sym} 760 0 0 1 {name=l10 lab=vss}
 C {ipin.sym} -480 40 0 0 {name=p5 sim_pinnumber=5 lab=vb1}
-C {opin.sym} -480 80 0 0 {name=p6 sim_pinnumber=6 lab=fb}
-C {ipin.sym} -480 120 0 0 {name=p7 sim_pinnumber=7 lab=fbs}
+C {ipin.sym} -480 80 0 0 {name=p8 sim_pinnumber=6 lab=vb2}
+C {opin.sym} -480 120 0 0 {name=p6 sim_pinnumber=7 lab=fb}
+C {ipin.sym} -480 160 0 0 {name=p7 sim_pinnumber=8 lab=fbs}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -900 0 0 {name=mo4 w=2u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -950 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 -850 0 1 {name=l12 lab=oa}
@@ -107,12 +110,12 @@ C {lab_pin.sym} 620 -770 0 0 {name=l23 lab=ob}
 C {lab_pin.sym} 620 -670 0 0 {name=l24 lab=ot}
 C {lab_pin.sym} 680 -720 0 1 {name=l25 lab=fbs}
 C {lab_pin.sym} 520 -720 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 -540 0 0 {name=mot w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 -540 0 0 {name=mot w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -590 0 1 {name=l27 lab=ot}
 C {lab_pin.sym} 340 -490 0 1 {name=l28 lab=vss}
 C {lab_pin.sym} 280 -540 0 0 {name=l29 lab=vb1}
 C {lab_pin.sym} 440 -540 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -900 0 0 {name=mpass w=2u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -900 0 0 {name=mpass w=16u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -950 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1020 -850 0 1 {name=l32 lab=lvl}
 C {lab_pin.sym} 960 -900 0 0 {name=l33 lab=oa}
@@ -123,22 +126,53 @@ C {lab_pin.sym} 1300 -850 0 1 {name=l36 lab=oz}
 C {sg13g2_pr/cap_cmim.sym} 1300 -720 0 0 {name=cc model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -770 0 1 {name=l37 lab=oz}
 C {lab_pin.sym} 1300 -670 0 1 {name=l38 lab=lvl}
-C {sg13g2_pr/rhigh.sym} 1620 -900 0 0 {name=r2 w=0.5u l=93.6u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1620 -900 0 0 {name=r2 w=0.5u l=85.7u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1620 -950 0 1 {name=l39 lab=lvl}
 C {lab_pin.sym} 1620 -850 0 1 {name=l40 lab=fb}
 C {sg13g2_pr/rhigh.sym} 1620 -720 0 0 {name=r1 w=0.5u l=180u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1620 -770 0 1 {name=l41 lab=fb}
 C {lab_pin.sym} 1620 -670 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -240 0 0 {name=mr w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -290 0 1 {name=l43 lab=lvl}
-C {lab_pin.sym} 1020 -190 0 1 {name=l44 lab=vcl}
-C {lab_pin.sym} 960 -240 0 0 {name=l45 lab=vcl}
-C {lab_pin.sym} 1120 -240 0 1 {name=l46 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -60 0 0 {name=mrs w=0.5u l=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -110 0 1 {name=l47 lab=vcl}
-C {lab_pin.sym} 1020 -10 0 1 {name=l48 lab=vss}
-C {lab_pin.sym} 960 -60 0 0 {name=l49 lab=vb1}
-C {lab_pin.sym} 1120 -60 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 -60 0 0 {name=cl model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -110 0 1 {name=l51 lab=vcl}
-C {lab_pin.sym} 1300 -10 0 1 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=mt w=3.75u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -350 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} -40 -300 0 0 {name=l102 lab=vb2}
+C {lab_pin.sym} 120 -300 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 20 -250 0 1 {name=l104 lab=cs}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -160 0 0 {name=mz w=10u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -210 0 1 {name=l105 lab=cs}
+C {lab_pin.sym} -40 -160 0 0 {name=l106 lab=z}
+C {lab_pin.sym} 120 -160 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 20 -110 0 1 {name=l108 lab=a}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -160 0 0 {name=ml w=10u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -210 0 1 {name=l109 lab=cs}
+C {lab_pin.sym} 260 -160 0 0 {name=l110 lab=lvl}
+C {lab_pin.sym} 420 -160 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} 320 -110 0 1 {name=l112 lab=cg}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 40 0 0 {name=ma w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -10 0 1 {name=l113 lab=a}
+C {lab_pin.sym} -40 40 0 0 {name=l114 lab=a}
+C {lab_pin.sym} 120 40 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 20 90 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 40 0 0 {name=mb w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -10 0 1 {name=l117 lab=cg}
+C {lab_pin.sym} 260 40 0 0 {name=l118 lab=a}
+C {lab_pin.sym} 420 40 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 320 90 0 1 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 40 0 0 {name=md w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -10 0 1 {name=l121 lab=cg}
+C {lab_pin.sym} 560 40 0 0 {name=l122 lab=cg}
+C {lab_pin.sym} 720 40 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 620 90 0 1 {name=l124 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 40 0 0 {name=mcl w=16u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -10 0 1 {name=l125 lab=z}
+C {lab_pin.sym} 860 40 0 0 {name=l126 lab=cg}
+C {lab_pin.sym} 1020 40 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 920 90 0 1 {name=l128 lab=vss}
+C {capa.sym} 1200 40 0 0 {name=cw1 value=3f m=1}
+C {lab_pin.sym} 1200 -10 0 1 {name=l129 lab=cg}
+C {lab_pin.sym} 1200 90 0 1 {name=l130 lab=vss}
+C {capa.sym} 1320 40 0 0 {name=cw2 value=2f m=1}
+C {lab_pin.sym} 1320 -10 0 1 {name=l131 lab=a}
+C {lab_pin.sym} 1320 90 0 1 {name=l132 lab=vss}
+C {capa.sym} 1440 40 0 0 {name=cw3 value=2f m=1}
+C {lab_pin.sym} 1440 -10 0 1 {name=l133 lab=cs}
+C {lab_pin.sym} 1440 90 0 1 {name=l134 lab=vss}

@@ -14,7 +14,7 @@ pair through 1:4 NMOS diodes on gnx and gnz to the rail rn, and M_L drives the P
 PMOS diodes on gpx and gpz from the rail rp. The loop's high-frequency transconductance therefore
 follows one resistor and sees only the NMOS gates, and rn and rp hold each tail at its need from its
 own supply. Z charges a 4 pF cap_cmim integrator, which an NMOS switch resets to VRST while RST is
-asserted, and a clamp (zclamp) whose level is 1.52 VRST keeps Z out of the rail under overload. A
+asserted. Past the top of Z's range a clamp (zclamp) holds Z near its level, 1.48 VRST (1.85 V). A
 6-bit trim DAC on sp and sn cancels the Y-to-X offset. bias and convey_bias derive every bias line
 and the rails from one reference current into IREF.
 
@@ -26,7 +26,7 @@ and the rails from one reference current into IREF.
           |    | fcs_fast (constant-gm tails, cascoded drains) -----------------------> gnx/gnz
           |    +-----------------------------------------------------------------------+  1:4 nmos diodes to rn
           +<------ X side ---- fcs_convey (pmos pair on gpx/gpz, nmos pair on gnx/gnz)
-                               Z side ----> Z ----> zclamp (level 1.52 VRST), integrator (cap_cmim, reset to VRST)
+                               Z side ----> Z ----> zclamp (level 1.48 VRST), integrator (cap_cmim, reset to VRST)
       IREF --> bias, convey_bias --> vb2 vbc1 vbc2 vbfn vbfp vbt vbdac, rn rp vbc1x vbc1c vbc2c vcn vcp
 
 In normal operation RST is asserted between readings and released before the exposure. The charge
@@ -34,6 +34,16 @@ that enters X during the exposure is then read as the change of Z. A 20 uA, 100 
 example, gives 0.5 V on 4 pF. The integrating cap_cmim is drawn 51.2 um square (3.940 pF at the
 typical cap corner), which centres the swing against the parasitic capacitance and the residual
 current at Z.
+
+An exposure whose charge would take Z past the clamp level is clamped. A PMOS pair compares Z with
+the level, and the difference of its drain currents, mirrored 1:32 onto an NMOS device at Z, sinks
+the current that Z cannot take, up to about 125 uA. Below the level the clamp passes no current
+(at most 10 nA at 1.75 V, the clamp_leakage row). With 50 uA it holds Z 30 to 55 mV above the
+level, and when the light ends it lets go with Z about 25 mV under the level, where Z stays until
+the next reset. A reading that reaches the clamp therefore saturates near 0.57 V, above that of
+the 20 uA pulse at every corner (the pulse_order row), and Z stays above VRST (clamp_release). When a large current
+first reaches the level, Z overshoots it by up to 0.12 V for about 10 ns. These levels were read
+off the waveform of the pulse bench in design runs at the four corners (extracted core).
 
 Pins
 ----

@@ -196,18 +196,20 @@ cascode gates vcn and vcp are re-levelled so that its drains sit on the tails' d
 
 The Z clamp takes its level from VRST, so ccii_core gains a VRST pin. A small servo (an NMOS pair
 with a mirror load, a PMOS pass device, a Miller cap with its nulling resistor and an rhigh divider)
-holds the level lvl at 1.52 VRST, and a replica of the sense device at its turn-on density puts the
-sense device's gate one V_sg below lvl. The sense device then turns on at Z = lvl at every supply and
-whatever its threshold. The servo's loop is probed in the cmloop bench with the rails' followers.
+holds the level lvl at 1.476 VRST. A PMOS pair (mz, ml) on a 3.9 uA tail from vb2 compares Z with
+lvl; ml's drain current less the mirrored current of mz (ma, mb) feeds the diode md, which mirrors it
+1:32 onto mcl at Z. The clamp therefore turns on at Z = lvl at every supply and whatever its
+thresholds, and its gate node cg is driven both ways at a low impedance (see The Z clamp through the
+integrator below). The servo's loop is probed in the cmloop bench with the rails' followers.
 
 The tail-gate filters' rhigh resistors are 85 squares (were 170). The tail lines now also drive
 mlt and the diode sources, and at 170 squares their time constant (about 20 us) left the 100 us
 transient that gives the operating point with light unsettled at ss_cold: the first point of the
 ai sweep then sat 0.32 uA off and the ai bench read 0.62 % nonlinearity.
 
-Supply current at tt, 3.3 V: 722 uA (2.383 mW, schematic), against the plan's 700 uA. The diode
+Supply current at tt, 3.3 V: 723 uA (2.387 mW, schematic), against the plan's 700 uA. The diode
 sources take 49 uA, M_L's tail 57 uA through the PMOS diodes, the rp follower and its replica
-21 uA, fcs_fast's cascode chains 10 uA and the clamp servo 6 uA. rp's current source (61 uA), which
+21 uA, fcs_fast's cascode chains 10 uA and the clamp 7.7 uA (its servo 3.8 uA, its pair 3.9 uA). rp's current source (61 uA), which
 fed the series diodes, and M_L's return sources (62 uA) are gone.
 
 Sizing runs of the revision
@@ -326,6 +328,59 @@ The fcs_gain cell's extraction lowers the slow path by 14 % against its schemati
 (13.7 uS in its block bench), so the loss is capacitance on sp and sn. M_L's degeneration is now 4
 squares. That trades the two rows of the loop against each other: 4.5 squares gave 29.7 Ohm and a
 photodiode margin of 46.0 deg, 3.5 squares 28.1 Ohm and 45.6 deg (extracted, ss_hot).
+
+The Z clamp through the integrator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first clamp of Revision 3 sensed Z with a PMOS device (mcs) whose gate sat one V_sg under the
+level, and its drain charged the gate node cg of the clamp device (mcl, 80 um) against a 6 MOhm
+rhigh. That node gave the clamp its sharp turn-on (10 nA to 50 uA within about 90 mV at 125 C),
+but it also put a pole near 130 kHz inside a loop whose other pole is the integrator. The pulse
+bench (100 ns pulses of 20 to 50 uA after a reset, then 50 uA held for 1 us, Z read before the next
+reset) showed the result at every corner. Z ramped past the level at up to 12.5 mV/ns and
+overshot to 2.11 to 2.16 V, which drove cg far above the level that carries 50 uA, so mcl sank
+milliamperes and stayed on while cg decayed through the resistor. At tt the 40 and 50 uA pulses
+read -1.01 and -0.99 V against 0.492 V for 20 uA, and with 50 uA held Z fell 865 mV under VRST
+(``signoff sim signoff/ccii.toml pulse`` at the four corners, extracted core, before the change). The clamp bench sweeps Z from a
+source and the overload bench reads only the pulse after the next reset, so neither had seen it.
+
+The clamp now compares Z with the level lvl in a PMOS pair (mz, ml, 10u/0.5u, on a 3.9 uA tail
+from vb2). ml's drain current, less mz's mirrored by ma and mb, feeds the diode md, which mirrors it
+1:32 onto mcl (16u/0.45u). Below lvl the mirror holds cg at VSS, so the clamp passes only mcl's
+leakage (0.14 nA at 1.75 V at ss_hot); above lvl cg is a diode node and moves both ways at a low
+impedance. The clamp's loop crosses over near N I_tail / (2 n U_T) / (2 pi C_z), 40 to 70 MHz by
+estimate, and the cg pole (md's g_m over cg's 20 to 30 fF, also an estimate) must sit above it. md and mcl therefore have the same
+length, so that their ratio holds at every corner. With 50 uA the clamp holds Z 29 to 54 mV above
+lvl (1.845 V), lets go about 25 mV under it, and overshoots by up to 0.12 V when the current first
+arrives.
+
+Design runs of ``signoff sim signoff/ccii.toml pulse`` at the four corners (extracted core), with
+the clamp's waveform written out, in order:
+
+- Pair 4u/1u, mcl 15u with md 0.3u/0.45u, tail 2.6 uA, lvl 1.472 VRST: both rows met at tt (62 mV
+  and 119 mV), with Z overshooting to 2.00 V and settling 40 mV under lvl after the light.
+- Pair 10u/1u, mcl 6u, md 0.3u/0.9u: both rows met at the four corners, pulse_order by 11 mV at
+  ff_cold, but Z held at 1.94 V with 50 uA at ss_hot.
+- Pair 40u/1u, for weak inversion: Z held at 1.909 V at ss_hot, but ml's 5 fF of drain junction on
+  cg slowed the node; Z overshot to 2.05 V and pulse_order read -10 mV at ff_cold.
+- Pair 5u/0.5u, mcl 4u, md 0.3u/1.35u: headroom_clamped read -0.0001 V at ss_hot, with Z held at
+  1.936 V (headroom bench).
+- md 0.3u/2.7u: Z held at 1.889 V at ss_hot, but the long diode against the short clamp device
+  moved their ratio from about 74 at ss_hot to 132 at ff_cold, where the loop rang (plus and minus
+  40 mV at about 60 MHz, in a deck of the clamp alone with ideal bias, 4 pF cap_cmim and a current
+  source at Z, not committed) and pulse_order read 11 mV.
+- md and mcl at 0.45 um (1:32) and the tail at 3.9 uA: pulse_order 29 mV at ff_cold, Z held at
+  1.899 V at ss_hot, clamp_release at least 99.5 mV.
+- A divider three times longer, to pay for the tail, put r2's time constant inside the servo's loop;
+  the servo oscillated and Z swung to 2.7 V. The divider keeps its length.
+- The servo's margin then read 25.0 deg at ss_cold (cmloop), against 49.4 deg before. Its pass
+  device now drives only ml's gate and the divider, so g_m2 (13.8 uS) had fallen under the input
+  pair's g_m1 (29 uS) and the Miller zero stood in the right half plane near 2.4 MHz, under the
+  3.4 MHz crossover. mpass is now 16u/1u and the servo's tail 1.25 uA (mot 1u/2u): the lv loop reads
+  82.3 to 86.3 deg at 0.7 to 1.4 MHz (a cmloop deck with the lv probe alone, at the four corners).
+
+The clamp and its servo draw 7.7 uA at tt, 1.7 uA more than before, and the supply 2.387 mW
+(schematic). Start-up at ss_cold stays at 6.79 us.
 
 Revision 2
 ----------

@@ -297,3 +297,8 @@ the fix, and the figures there are from the schematic unless they say otherwise.
      - low
      - the tail-line filter resistors halved (85 squares of rhigh)
      - startup row; ai row's linearity at ss_cold, whose first point came from an unsettled transient operating point before the change
+   * - C-1
+     - found by the pulse bench: the clamp gate, held by 6 MOhm, overcharged past the level and emptied the integrator
+     - high
+     - PMOS pair against the level drives a 1:32 mirror, so the gate moves both ways
+     - pulse_order, clamp_release rows

@@ -18,6 +18,7 @@ BENCHES = [
     ("trimdac", "trimdac"),
     ("integrator", "channel"),
     ("zclamp", "clamp"),
+    ("zclamp, integrator", "pulse"),
     ("conveyor stack", "headroom"),
 ]
 
@@ -76,9 +77,10 @@ def write(corners, results, out):
         f"Written by tools/crossings.py (``make crossings``) on {date.today().isoformat()}, from",
         "``signoff sim crossings/ccii_crossings.toml BENCH --corner CORNER --samples 0``, which simulates",
         "fcs_gain, fcs_fast, fcs_convey and bias from their extracted layout (capacitance only) and the other",
-        "blocks from their schematics, each block's shortest bench once at each corner below. The locked",
-        "rows judge every run; a row",
-        "that a corner does not cover (power and channel_typical hold at tt only) is not printed.",
+        "blocks from their schematics, each block's shortest bench, and the pulse bench for the clamp's",
+        "dynamics, once at each corner below. The locked rows and the clamp, pulse and headroom rows judge",
+        "every run; a row that a corner does not cover (power and channel_typical hold at tt only) is not",
+        "printed.",
         "Failures and misses are listed as they came.",
         "",
         ".. list-table:: Crossing corners",

@@ -13,7 +13,7 @@ cancels the Y-to-X offset, and a bias block feeds every block from one reference
        |    | fcs_fast (constant-gm tails, cascoded drains) -----------------------> gnx/gnz
        |    +-----------------------------------------------------------------------+  1:4 nmos diodes to rn
        +<------ X side ---- fcs_convey (pmos pair on gpx/gpz, nmos pair on gnx/gnz)
-                            Z side ----> Z ----> zclamp (level 1.52 VRST), integrator (cap_cmim, reset to VRST)
+                            Z side ----> Z ----> zclamp (level 1.48 VRST), integrator (cap_cmim, reset to VRST)
    IREF --> bias, convey_bias --> vb2 vbc1 vbc2 vbfn vbfp vbt vbdac, rn rp vbc1x vbc1c vbc2c vcn vcp
 ```
 
