@@ -8,7 +8,7 @@ ipd pdret x dc 0
 rpd x pdret 1meg
 cpd x pdret 2p
 
-* z held by a bench source through 10 Ohm, which the last case removes
+* z held by a bench source through 10 Ohm, which the last case raises to 1 MOhm
 vz zdrive 0 1.2
 rzdrive zdrive z 10
 
@@ -41,10 +41,12 @@ foreach level 1.2 1.75
   end
 end
 
-* 50 uA with reset released: the clamp takes the z current, the z-side cascode must stay saturated
-alter rzdrive = 1e12
-dc ipd 0 50u 1u
+* 50 uA with reset released: the clamp takes the z current, the z-side cascode must stay saturated.
+* the clamp passes no current below its level, so z is let go from 1.9 V by sweeping its resistor up
+* to 1 MOhm, which then carries a few tens of nA of the 50 uA
+alter vz dc = 1.9
 alter ipd dc = 50u
+dc rzdrive 10 1meg 20k
 let zclamped = v(z)[length(v(z)) - 1]
 echo "z on the clamp $&zclamped V"
 {{clamped}}

@@ -379,6 +379,12 @@ the clamp's waveform written out, in order:
   3.4 MHz crossover. mpass is now 16u/1u and the servo's tail 1.25 uA (mot 1u/2u): the lv loop reads
   82.3 to 86.3 deg at 0.7 to 1.4 MHz (a cmloop deck with the lv probe alone, at the four corners).
 
+- CI on a clean clone of that circuit failed in the headroom bench. Its clamped case let Z float
+  behind 1 TOhm and swept the light up from the dark; with no DC path below the level, each point
+  fell back to the 100 us transient operating point, and the bench ran past its 900 s at tt, ss_cold
+  and ff_cold. The case now sets 50 uA and lets Z go from 1.9 V by sweeping its resistor from
+  10 Ohm to 1 MOhm, and each corner takes 23 s to 1.5 min (design runs).
+
 The clamp and its servo draw 7.7 uA at tt, 1.7 uA more than before, and the supply 2.387 mW
 (schematic). Start-up at ss_cold stays at 6.79 us.
 
