@@ -26,7 +26,7 @@ ipd pdret x pwl(0 0
 set num_threads=1
 * with light, gmin and source stepping fail and the operating point comes from a transient; steps above 10 ns ran into nan at ss_cold
 optran 1 1 1 5n 100u 0
-tran 0.5n 11u 0 1n
+tran 1n 11u 0 2n
 let zrst = v(z) - v(vrst)
 
 * readings

@@ -23,8 +23,7 @@ The datasheet, doc/datasheet.rst, describes the macro with its pins, figures, cu
 and model. The production trim on 1000 draws of the model is recorded in doc/trim_yield.rst
 (`make yield`, every draw within 0.5 mV); that record was made on Revision 2 of the circuit and has
 not been run again on Revision 3. Every figure below comes from the spec group of
-`signoff run signoff/ccii.toml` in the CI run of 229386d on a clean clone (its faults group missed
-the planted Z-side cascode slip, which the next commit aims at the headroom row), which simulates fcs_gain, fcs_fast, fcs_convey and bias from their extracted layout
+`signoff run signoff/ccii.toml` in the CI run of fd91422 on a clean clone, which simulates fcs_gain, fcs_fast, fcs_convey and bias from their extracted layout
 (capacitance only, parallel fingers merged) and the blocks not drawn yet from their schematics. The
 model rows compare the Verilog-A model, with its parameters fitted at each corner, against the same
 core. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C) and ff_cold
@@ -44,26 +43,28 @@ by `make crossings` with the same extracted cells.
 | noise | 5.13 pA/rtHz | at most 10 | ss_hot | met |
 | phase_margin (10 pF) | 54.6 deg | at least 50 | ss_hot, dark | met |
 | phase_margin_photodiode | 45.8 deg | at least 45 | ff_cold and ss_hot, dark | met |
-| power | 2.38 mW | at most 2.4 mW | tt | met |
-| channel_typical | 0.492 V | 0.485 to 0.515 V | tt | met |
-| integrator | 0.490 V | 0.485 to 0.515 V | ff_cold (0.490 to 0.492 V over the corners) | met |
+| power | 2.39 mW | at most 2.4 mW | tt | met |
+| channel_typical | 0.491 V | 0.485 to 0.515 V | tt | met |
+| integrator | 0.489 V | 0.485 to 0.515 V | ff_cold (0.489 to 0.492 V over the corners) | met |
 | startup | 6.8 us | at most 50 us | ss_cold | met |
 | trim_reach_low | -18.4 mV | at most -16 mV | ff_cold, 27 C, 3.3 V | met |
 | trim_reach_high | 17.8 mV | at least 15.5 mV | ff_cold, 27 C, 3.3 V | met |
 | trim_step_max | 0.667 mV | at most 0.75 mV | ss, 27 C, 3.3 V | met |
 | trim_step_min | 0.572 mV | at least 0.25 mV | ff, 27 C, 3.3 V | met |
-| model_bandwidth | -10.8 % | within 15 % | ff_cold (-10.1 to -10.8 % over the corners), model against the extracted core | met |
+| model_bandwidth | -10.7 % | within 15 % | ff_cold (-10.0 to -10.7 % over the corners), model against the extracted core | met |
 | z_offset_nominal (own row) | -0.0136 uA | within 0.05 uA | ss_hot | met |
 | z_offset_sigma (own row) | 0.109 uA | at most 0.1 uA | tt, 25 samples | missed |
 | g_hf_sigma (own row) | 1.5 % | at most 3 % | tt, 25 samples | met |
 | model_trim_step (own row) | 0.667 mV | 0.25 to 0.75 mV | ss, 27 C, 3.3 V, largest step of the model's own trim transfer | met |
 | overload (own row) | 0.491 V | 0.485 to 0.515 V | ff_cold | met |
+| pulse_order (own row) | 29.0 mV | at least 0 mV | ff_cold, 30 to 50 uA pulses against the 20 uA one | met |
+| clamp_release (own row) | 99.5 mV | at least 0 mV | ss_cold, z less vrst with 50 uA held and after | met |
 | headroom (own row) | 0.102 V | at least 0.1 V | ss_hot, z-side pmos pair at 50 uA | met |
-| headroom_clamped (own row) | 0.060 V | at least 0 V | ss_hot | met |
+| headroom_clamped (own row) | 0.036 V | at least 0 V | ss_hot | met |
 | z_pair_saturation (own row) | 0.102 V | at least 0 V | ss_hot, z-side conveying pair | met |
-| clamp_leakage (own row) | 3.9 nA | at most 10 nA | ss_hot, z at 1.75 V | met |
-| clamp_onset (own row) | 1.876 V | at most 2.0 V | ff_cold | met |
-| cm_phase_margin (own row) | 49.4 deg | at least 45 deg | ss_cold, clamp level servo | met |
+| clamp_leakage (own row) | 0.14 nA | at most 10 nA | ss_hot, z at 1.75 V | met |
+| clamp_onset (own row) | 1.899 V | at most 2.0 V | ss_hot | met |
+| cm_phase_margin (own row) | 63.3 deg | at least 45 deg | ff_cold, rp rail follower | met |
 | cgm_loop_gain (own row) | 0.538 | at most 0.8 | ss_cold | met |
 | noise_stretch | 5.13 pA/rtHz | at most 6 | ss_hot | met, stretch |
 | offset_drift | 1.16 mV | at most 1 mV | tt, sample 19 of 25 | missed, stretch |
