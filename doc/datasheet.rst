@@ -198,7 +198,8 @@ the same extracted core), every row holds but two. The stack headroom reads 0.04
 125 C (fcs_fast's NMOS cascode at 50 uA) and at ss, 3.0 V and 125 C with best-case resistors (the
 Z-side PMOS pair at Z = 1.75 V and 50 uA), and 0.073 V at ff_cold with Y at 1.55 V, against its
 0.1 V. phase_margin_photodiode reads 44.9 and 44.3 deg at the first two of these, against 45 deg.
-The clamp holds at every crossing (at most 6.6 nA at 1.75 V, 50 uA by 1.894 V).
+The clamp holds at every crossing (at most 2.2 nA at 1.75 V, 50 uA by 1.898 V), and so do the
+pulse rows (pulse_order at least 17.4 mV, at ss, 3.0 V, 125 C with best-case resistors).
 
 Curves
 ------

@@ -1326,7 +1326,16 @@ and by mpx into the rn replica, and neither line is filtered as the tail gates a
 Crossings
 ---------
 
-``make crossings`` writes doc/crossings.rst. Its last run (22.6 min on three workers) simulated
+The run of ``make crossings`` on the circuit of fd91422 (extracted core, 72 runs with the pulse
+bench, about 40 min on three workers beside a CI run) misses the same rows as the one before it:
+the stack headroom at ff, 3.0 V, 125 C, at ss, 3.0 V, 125 C with best-case resistors and at ff_cold
+with Y at 1.55 V, and the photodiode-load margin at the first two. The clamp meets its rows at every
+crossing (at most 2.2 nA at 1.75 V, 50 uA by 1.898 V), and so do the pulse rows (pulse_order at
+least 17.4 mV and clamp_release at least 105 mV). The clamp bench needs ``as_printed`` there and in
+signoff/ccii.toml, because at -40 C the leakage reads 1e-7 nA, which signoff otherwise takes for a
+figure printed in the wrong unit.
+
+An earlier run of ``make crossings`` (22.6 min on three workers) simulated
 fcs_gain, fcs_fast, fcs_convey and bias from their extracted layout and the other blocks from
 their schematics, 56 runs at the eight crossing corners. Every row is met there but two. The
 photodiode-load margin reads 34.3 to 44.1 deg (34.3 at ss, 3.0 V, 125 C with the fast passives),
