@@ -388,6 +388,14 @@ the clamp's waveform written out, in order:
 The clamp and its servo draw 7.7 uA at tt, 1.7 uA more than before, and the supply 2.387 mW
 (schematic). Start-up at ss_cold stays at 6.79 us.
 
+The mended clamp makes some operating points harder to find. In the CI run of fd91422 on an idle
+machine the spec group of ccii took 1046 s and its faults 973 s (1012 and 537 s in the CI run of
+1320ac3, before the change); the trimdac bench under the planted bit-weight slip fell back to the
+transient operating point at 10 of its codes at tt, ss_hot and ss_cold. The CI run of 300ca18,
+which shared the eight cores with ``make crossings``, stopped in the trim bench: the -40 C deck of
+two samples at tt failed gmin and source stepping, and its transient operating point ran past the
+trim package's 600 s. The cause in the clamp has not been found yet.
+
 Revision 2
 ----------
 
