@@ -33,7 +33,10 @@ In normal operation RST is asserted between readings and released before the exp
 that enters X during the exposure is then read as the change of Z. A 20 uA, 100 ns pulse, for
 example, gives 0.5 V on 4 pF. The integrating cap_cmim is drawn 51.2 um square (3.940 pF at the
 typical cap corner), which centres the swing against the parasitic capacitance and the residual
-current at Z.
+current at Z. The swing at Z moves with cap_cmim's corner by about 10 %: in the CI run of fd91422
+the 20 uA, 100 ns pulse raised Z by 0.447 V at ss_hot and ss_cold (worst-case capacitors) and by
+0.543 V at ff_cold (best-case), against 0.491 V at tt. The integrator, channel_typical and overload
+rows give the swing referred to the typical 3.940 pF, as the specification's 0.5 V on 4 pF asks.
 
 An exposure whose charge would take Z past the clamp level is clamped. A PMOS pair compares Z with
 the level, and the difference of its drain currents, mirrored 1:32 onto an NMOS device at Z, sinks
@@ -125,7 +128,7 @@ Operating conditions
      - 50
      - uA
    * - photodiode capacitance at X
-     -
+     - 2
      - 2
      -
      - pF
@@ -144,6 +147,10 @@ The photodiode and its shunt resistance must be returned to a node at the Y pote
 returned to VSS draws a current from X that the conveyor integrates as signal. Every testbench
 models the photodiode as 2 pF in parallel with 1 MOhm, returned to 1.5 V, and loads Z with
 1 kOhm in parallel with 1 pF to 1.25 V where the integrator is not connected.
+
+The follower loop needs the photodiode's capacitance at X. With less than 2 pF its phase margin
+falls, and with X left open the loop oscillates, so X must never be left open while the macro is
+powered.
 
 The sign-off judges every row at four corners. The trim rows hold at 27 C and 3.3 V on each process
 corner, as the production trim does.
@@ -192,6 +199,16 @@ to model_trim_step) sit below the specification's. A row not met stays listed wi
 the attempts recorded in the design notes.
 
 .. include:: datasheet/figures.rst
+
+The integrator, channel_typical and overload rows are the swing at Z referred to 3.940 pF. Each of
+their benches charges a replica cap_cmim of the integrator's size with a known current in the same
+run and scales the swing by the replica's capacitance, so the rows do not move with cap_cmim's
+corner while the swing at Z itself does (see the description above). The startup row is the time
+from the end of a 10 us supply ramp, with IREF and Y present and RST asserted, until X is within
+1 mV of Y and Z, held by RST, within 5 mV of VRST. While RST is asserted the switch holds Z, so the
+row does not see the conveyor's dark Z current, which settles later with the conveyor's tail-gate
+filters. The first exposure after power-up must wait for that current to settle, or the integrator
+collects the difference as signal.
 
 At the crossings of the ranges beyond the four corners (doc/crossings.rst, ``make crossings`` on
 the same extracted core), every row holds but two. The stack headroom reads 0.042 V at ff, 3.0 V and

@@ -45,8 +45,8 @@ by `make crossings` with the same extracted cells.
 | phase_margin_photodiode | 45.8 deg | at least 45 | ff_cold and ss_hot, dark | met |
 | power | 2.39 mW | at most 2.4 mW | tt | met |
 | channel_typical | 0.491 V | 0.485 to 0.515 V | tt | met |
-| integrator | 0.489 V | 0.485 to 0.515 V | ff_cold (0.489 to 0.492 V over the corners) | met |
-| startup | 6.8 us | at most 50 us | ss_cold | met |
+| integrator | 0.489 V | 0.485 to 0.515 V | ff_cold (0.489 to 0.492 V over the corners), swing referred to 3.940 pF | met |
+| startup | 6.8 us | at most 50 us | ss_cold, from the end of the supply ramp until X is within 1 mV of Y and Z, held by RST, within 5 mV of VRST | met |
 | trim_reach_low | -18.4 mV | at most -16 mV | ff_cold, 27 C, 3.3 V | met |
 | trim_reach_high | 17.8 mV | at least 15.5 mV | ff_cold, 27 C, 3.3 V | met |
 | trim_step_max | 0.667 mV | at most 0.75 mV | ss, 27 C, 3.3 V | met |
@@ -56,7 +56,7 @@ by `make crossings` with the same extracted cells.
 | z_offset_sigma (own row) | 0.109 uA | at most 0.1 uA | tt, 25 samples | missed |
 | g_hf_sigma (own row) | 1.5 % | at most 3 % | tt, 25 samples | met |
 | model_trim_step (own row) | 0.667 mV | 0.25 to 0.75 mV | ss, 27 C, 3.3 V, largest step of the model's own trim transfer | met |
-| overload (own row) | 0.491 V | 0.485 to 0.515 V | ff_cold | met |
+| overload (own row) | 0.491 V | 0.485 to 0.515 V | ff_cold, swing referred to 3.940 pF | met |
 | pulse_order (own row) | 29.0 mV | at least 0 mV | ff_cold, 30 to 50 uA pulses against the 20 uA one | met |
 | clamp_release (own row) | 99.5 mV | at least 0 mV | ss_cold, z less vrst with 50 uA held and after | met |
 | headroom (own row) | 0.102 V | at least 0.1 V | ss_hot, z-side pmos pair at 50 uA | met |
@@ -68,6 +68,14 @@ by `make crossings` with the same extracted cells.
 | cgm_loop_gain (own row) | 0.538 | at most 0.8 | ss_cold | met |
 | noise_stretch | 5.13 pA/rtHz | at most 6 | ss_hot | met, stretch |
 | offset_drift | 1.16 mV | at most 1 mV | tt, sample 19 of 25 | missed, stretch |
+
+The integrator, channel_typical and overload rows refer the swing at Z to the typical 3.940 pF of
+the integrating cap_cmim through a replica in the same run; the swing at Z itself moves with the
+cap_cmim corner by about 10 % (0.447 V at ss_hot and ss_cold, 0.543 V at ff_cold for the 20 uA,
+100 ns pulse in the same CI run). The startup row sees Z held by RST, not the conveyor's dark Z
+current, which settles later with the tail-gate filters, so the first exposure after power-up must
+wait for it. X must see at least 2 pF: with less the follower loop's margin falls, and with X open
+it oscillates.
 
 The rows not met, the crossings that miss (the stack headroom at ff, 3.0 V, 125 C, at ss, 125 C with
 best-case resistors and at ff_cold with Y at 1.55 V, and the photodiode-load margin at the first two),
